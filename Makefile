@@ -1,0 +1,24 @@
+CONFIG := signoff/iceiq.toml
+CORNER ?= tt
+
+.PHONY: all test downconvert bench signoff ron crossings clean
+
+all: test
+
+test:
+	python3 -m pytest -q tests
+
+downconvert:
+	signoff sim $(CONFIG) downconvert --corner $(CORNER)
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+ron:
+	signoff sim $(CONFIG) ron --corner slow_cold
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+.subckt iq_core clkp clkn ifp ifn ip in qp qn vcm vdd vss
+
+xdivider clkp clkn i ib q qb vdd vss lo_divider
+
+* one driver per phase
+xdriveri i lo_i pre_i pre_ib vdd vss lo_driver
+xdriverib ib lo_ib pre_ib pre_i vdd vss lo_driver
+xdriverq q lo_q pre_q pre_qb vdd vss lo_driver
+xdriverqb qb lo_qb pre_qb pre_q vdd vss lo_driver
+
+* quads
+xmixeri ifp ifn lo_i lo_ib ip in vss mixer_quad
+xmixerq ifp ifn lo_q lo_qb qp qn vss mixer_quad
+
+* if pins held at vcm while the lo is idle
+* about 20 kohm, far above the 100 ohm source
+xbiasp ifp vcm vss rppd w=0.5u l=38u b=0
+xbiasn ifn vcm vss rppd w=0.5u l=38u b=0
+
+* wire load estimates
+xwirei lo_i vss cparasitic c=40f
+xwireib lo_ib vss cparasitic c=40f
+xwireq lo_q vss cparasitic c=40f
+xwireqb lo_qb vss cparasitic c=40f
+xwireifp ifp vss cparasitic c=30f
+xwireifn ifn vss cparasitic c=30f
+xwireclkp clkp vss cparasitic c=20f
+xwireclkn clkn vss cparasitic c=20f
+
+.ends iq_core

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by hand calculation and reading only. Each finding below was worked as a concrete failing case at the worst corner, and the plan was changed before any circuit was drawn. A second reading of the plan later added case S1. The last column names the test or run of this project that covers each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The centre taken as the maximum of abs(H) on a maximally flat top is ill-conditioned. After predistortion the maxima of two neighbouring codes sit at -4.6 % and +4.8 %, and a 0.5 % damping imbalance moves the maximum by 2 to 3 %.
+     - serious
+     - The centre is the midpoint of the two -3 dB frequencies of abs(H(f)) for f > 0.
+     - ``tests/test_trim.py`` (flat top with 0.5 % damping imbalance found within 0.2 %, maximum off by more than 1 %); trim bench at every corner.
+   * - R2
+     - The divider has an exact symmetric solution with both latches at mid-rail, which ngspice, having no noise, may never leave. All switches then sit half on and every figure is garbage.
+     - serious
+     - A small deliberate asymmetry in one latch sets the power-up state, and its quadrature cost is counted. Every transient bench checks that the LO toggles in quadrature through its window and fails the run otherwise.
+     - ``iceiq.lo.quadrature_error`` in the downconvert, mismatch and startup benches; ``tests/test_lo.py`` (stuck and in-phase LO fail); startup bench from all-zero nodes.
+   * - R3
+     - The PMOS-input OTAs have a second stable state with every output at VDD, virtual grounds near 0.83 V and input pairs off. A CMFB acting on the first-stage loads cannot leave it at slow_cold.
+     - serious
+     - VCM is 0.30 V, the input pair is long-channel, and the CMFB acts on the second-stage current sources.
+     - Startup bench, which also starts from every OTA output preset at VDD and prints the worse settling time.
+   * - R4
+     - A switch length chosen for the lowest threshold and a 2.5 % Ron target cost 0.5 to 2.7 mA in the LO path against 0.2 mA.
+     - serious
+     - The switch length gives the lowest Ron times gate capacitance at slow_cold. Ron is about 6 % of the section-1 input resistor, since only its I/Q mismatch matters. Divider and drivers are budgeted at 0.6 mA.
+     - Ron bench of the switch at slow_cold (recorded in the README); ``lo_current_ma`` printed by the downconvert bench.
+   * - R5
+     - The noise budget left out section 2 and the OTAs, about 30 nV/rtHz in all against the 20 nV/rtHz stretch row.
+     - serious (stretch row)
+     - The budget is restated. The path to 20 nV/rtHz is taken only once every binding row holds, and until then the stretch row is printed as unmet.
+     - ``input_noise_nv`` of the downconvert bench at every corner.
+   * - R6
+     - The downconvert command can exceed the 30 min time-out of signoff: two long transients with PSP devices, doubled by gear integration.
+     - serious (schedule)
+     - minutes = 60 on that bench, settling cut to about five time constants with a second window as its check, and planted faults aimed at short benches.
+     - Run times recorded in the README; the downconvert bench fails when gain moves by more than 0.1 dB between its two windows.
+   * - R7
+     - Filter values ignored the OTA's excess phase. At 50 MHz in-place GBW the conversion gain reaches 12.2 dB and fails the gain row.
+     - minor
+     - R_d and R_x are predistorted for the in-place GBW, which must be at least 65 MHz at every corner.
+     - Stability bench prints each OTA's in-place GBW; gain row at every corner.
+   * - R8
+     - The trim residue at fast_hot leaves almost nothing for peak finding, and a sweep of 100 points a decade errs by up to 1.15 %.
+     - minor
+     - Code 011 sits on target at typical, and the sweep is linear with steps of 5 kHz or finer near the band, with interpolated crossings. S1 later changed the code law to equal ratios.
+     - ``tests/test_trim.py`` (centre between sweep points; a sweep coarser than 5 kHz fails).
+   * - R9
+     - The production trim accepted some bad sweeps: a band edge at the sweep's end, a sweep holding nan, and no code within 4 % passed silently.
+     - minor
+     - Such sweeps are errors, and a best residue over 4 % is reported as a miss with its code.
+     - ``tests/test_trim.py`` (band edge outside, nan, missing, short, garbled, wrong columns, ties in both orders, miss flag).
+   * - S1
+     - Every bench trimmed again at its own temperature, although a production part keeps one code. A part 17.6 % high at 27 C takes code 001 (+3.5 %). At -40 C rppd falls by 1.1 % and the centre error reaches +4.7 %, so the 4 % row fails. With linear steps the worst residue (3.7 %) left no room for that drift.
+     - serious
+     - Every bench chooses the code at 27 C with the corner's process, resistor and capacitor models, then holds it at the corner's temperature. The codes follow equal ratios of 6 %, so the worst residue is half a step everywhere.
+     - Trim, downconvert and mismatch benches (``iceiq.bench.filter_ac.production_trim``).

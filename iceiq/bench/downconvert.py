@@ -1,0 +1,201 @@
+"""Downconvert bench: trim, wanted and image transients of the whole circuit, noise estimate.
+
+python3 -m iceiq.bench.downconvert, started by signoff once per corner."""
+
+import sys
+
+import numpy as np
+
+from .. import (CLOCK_HZ, IMAGE_HZ, SAMPLE_HZ, WANTED_HZ, WINDOW_SAMPLES, WINDOW_S,
+                MeasurementError)
+from ..lo import quadrature_error
+from ..ngspice import Run
+from ..spectrum import bin_pair, conversion_gain_db, image_rejection_db, tone_amplitude
+from ..table import read_table
+from .filter_ac import production_trim
+
+SETTLE_S = 5.0e-6
+TAIL_S = 0.3e-6
+SOURCE_PEAK = 10e-3
+LO_NODES = ("xdut.xcore.lo_i", "xdut.xcore.lo_q")
+SETTLED_DB = 0.1
+CLOCK_PERIOD = 1 / CLOCK_HZ
+SAMPLE_PERIOD = 1 / SAMPLE_HZ
+HOLD_READ_S = 25e-9
+
+
+def sample_times(start):
+    return start + SAMPLE_PERIOD * np.arange(WINDOW_SAMPLES)
+
+
+def code_sources(code, vdd):
+    return "\n".join(f"vt{bit} t{bit} 0 {((code >> bit) & 1) * vdd:g}" for bit in (2, 1, 0))
+
+
+def circuit(code, vdd, clock, source):
+    return f"""
+vdd vdd 0 {{vdd}}
+iref vdd iref dc 20u
+rref vdd iref 1meg
+{code_sources(code, vdd)}
+xdut vdd 0 clk_p clk_n if_p if_n iref t2 t1 t0 out_ip out_in out_qp out_qn iq_downconverter
+
+* clock from 50 ohm, 100 ps edges
+{clock}
+rclkp cp clk_p 50
+rclkn cn clk_n 50
+
+* IF from a 100 ohm differential source, AC-coupled
+{source}
+rsp sp ap 50
+rsn sn an 50
+cacp ap if_p 10n
+cacn an if_n 10n
+
+* 13 MHz sampling switches and 1 pF holds on every output
+{sampler(vdd)}
+"""
+
+
+def sampler(vdd):
+    track = SAMPLE_PERIOD / 2 - 100e-12
+    first_open = SETTLE_S - WINDOW_S
+    delay = (first_open - track - 150e-12) % SAMPLE_PERIOD
+    lines = [f"vsample sample 0 pulse(0 {vdd:g} {delay:.6e} 100p 100p {track:.6e} {SAMPLE_PERIOD:.6e})"]
+    for name in ("ip", "in", "qp", "qn"):
+        lines.append(f"xs{name} out_{name} sample hold_{name} 0 sg13_lv_nmos w=2u l=0.13u ng=1 "
+                     "as=0.68p ad=0.68p ps=4.68u pd=4.68u")
+        lines.append(f"xh{name} hold_{name} 0 cap_cmim w=25.8u l=25.8u")
+    return "\n".join(lines)
+
+
+def running_clock(vdd, stop):
+    cycles = int(round(stop / CLOCK_PERIOD))
+    high = CLOCK_PERIOD / 2 - 100e-12
+    return (f"vclkp cp 0 pulse(0 {vdd:g} 0 100p 100p {high:.6e} {CLOCK_PERIOD:.6e} {cycles})\n"
+            f"vclkn cn 0 pulse({vdd:g} 0 0 100p 100p {high:.6e} {CLOCK_PERIOD:.6e} {cycles})")
+
+
+def tone_source(frequency):
+    half = SOURCE_PEAK / 2
+    return (f"vsp sp 0 dc 0 sin(0 {half:g} {frequency:.6e})\n"
+            f"vsn sn 0 dc 0 sin(0 {-half:g} {frequency:.6e})")
+
+
+def transient(run, code, frequency, label):
+    window_end = SETTLE_S + WINDOW_S
+    stop = window_end + TAIL_S
+    nodes = " ".join(f"v({node})" for node in LO_NODES)
+    body = circuit(code, run.vdd, running_clock(run.vdd, window_end), tone_source(frequency))
+    body += f"""
+.option method=gear reltol=1e-4
+.save v(if_p) v(if_n) v(hold_ip) v(hold_in) v(hold_qp) v(hold_qn) {nodes} i(vdd)
+.tran 20p {stop:.6e} 0 100p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {label}.txt v(if_p) v(if_n) v(hold_ip) v(hold_in) v(hold_qp) v(hold_qn) {nodes} i(vdd)
+.endc
+"""
+    run.simulate(label, body, parents=("iq_downconverter", "iq_core", "cb_filter"))
+    columns = ("time", "if_p", "if_n", "hold_ip", "hold_in", "hold_qp", "hold_qn",
+               "lo_i", "lo_q", "supply")
+    return {name: values.real for name, values in read_table(run.folder / f"{label}.txt", columns).items()}
+
+
+def window_bins(wave, start):
+    times = sample_times(start) + HOLD_READ_S
+    in_phase = np.interp(times, wave["time"], wave["hold_ip"] - wave["hold_in"])
+    quadrature = np.interp(times, wave["time"], wave["hold_qp"] - wave["hold_qn"])
+    return bin_pair(in_phase, quadrature)
+
+
+def pin_amplitude(wave, frequency, start):
+    return tone_amplitude(wave["time"], wave["if_p"] - wave["if_n"], frequency, start, start + WINDOW_S)
+
+
+def check_lo(wave, vdd, start):
+    return quadrature_error(wave["time"], wave["lo_i"], wave["lo_q"], start, start + WINDOW_S, vdd / 2)
+
+
+def noise_density(run, code):
+    """Output noise at 1.625 MHz with the clock held, so the mixer stays in one phase."""
+    clock = f"vclkp cp 0 dc {run.vdd:g}\nvclkn cn 0 dc 0"
+    source = "vsp sp 0 dc 0 ac 0.5\nvsn sn 0 dc 0 ac 0.5 180"
+    body = circuit(code, run.vdd, clock, source) + """
+.control
+noise v(out_ip,out_in) vsp lin 1 1.625e6 1.625e6
+setplot noise1
+let density = onoise_spectrum[0]
+echo "output noise density $&density V/rtHz"
+.endc
+"""
+    log = run.simulate("noise", body, parents=("iq_downconverter", "iq_core", "cb_filter"))
+    for line in log.splitlines():
+        if line.startswith("output noise density"):
+            value = float(line.split()[3])
+            if not np.isfinite(value) or value <= 0:
+                raise MeasurementError(f"noise density {value} is not positive")
+            return value
+    raise MeasurementError("noise run printed no density")
+
+
+def main():
+    try:
+        run = Run.from_environment()
+        trimmed = production_trim(run)
+        print(f"code {trimmed.code:03b} chosen at 27 C, residue there {trimmed.error_pct:+.2f} %")
+
+        waves = {}
+        for label, frequency in (("wanted", WANTED_HZ), ("image", IMAGE_HZ)):
+            waves[label] = transient(run, trimmed.code, frequency, label)
+        early = SETTLE_S - WINDOW_S
+        results = {}
+        for label, frequency in (("wanted", WANTED_HZ), ("image", IMAGE_HZ)):
+            wave = waves[label]
+            error = check_lo(wave, run.vdd, SETTLE_S)
+            print(f"{label} run: LO in quadrature through the window, error {error:+.3f} deg")
+            results[label] = dict(amplitude=pin_amplitude(wave, frequency, SETTLE_S),
+                                  bins=window_bins(wave, SETTLE_S),
+                                  early_amplitude=pin_amplitude(wave, frequency, early),
+                                  early_bins=window_bins(wave, early))
+
+        wanted, image = results["wanted"], results["image"]
+        gain = conversion_gain_db(wanted["bins"][0], wanted["amplitude"])
+        early_gain = conversion_gain_db(wanted["early_bins"][0], wanted["early_amplitude"])
+        if abs(gain - early_gain) > SETTLED_DB:
+            raise MeasurementError(f"gain moved {gain - early_gain:+.3f} dB between windows: not settled")
+        irr = image_rejection_db(wanted["bins"][0], wanted["amplitude"], *image["bins"],
+                                 image["amplitude"])
+        early_irr = image_rejection_db(wanted["early_bins"][0], wanted["early_amplitude"],
+                                       *image["early_bins"], image["early_amplitude"])
+        print(f"previous window: gain {early_gain:.3f} dB, image rejection {early_irr:.2f} dB")
+
+        wave = waves["wanted"]
+        window = (wave["time"] >= SETTLE_S) & (wave["time"] <= SETTLE_S + WINDOW_S)
+        tail = wave["time"] >= SETTLE_S + WINDOW_S + TAIL_S / 3
+        supply = -np.trapezoid(wave["supply"][window], wave["time"][window]) / WINDOW_S
+        held = -np.mean(wave["supply"][tail])
+        lo_current = supply - held
+
+        density = noise_density(run, trimmed.code)
+        input_noise = density / (abs(wanted["bins"][0]) / wanted["amplitude"])
+    except MeasurementError as error:
+        print(f"downconvert bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"IF pin amplitude {wanted['amplitude'] * 1e3:.3f} mV (wanted), "
+          f"{image['amplitude'] * 1e3:.3f} mV (image)")
+    print(f"supply {supply * 1e3:.3f} mA with the clock running, {held * 1e3:.3f} mA held")
+    print("noise is an estimate from .noise with the mixer held in one phase")
+    print(f"gain_db = {gain:.3f}")
+    print(f"irr_db = {irr:.3f}")
+    print(f"power_mw = {supply * run.vdd * 1e3:.4f}")
+    print(f"lo_current_ma = {lo_current * 1e3:.4f}")
+    print(f"input_noise_nv = {input_noise * 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

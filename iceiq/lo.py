@@ -1,0 +1,69 @@
+"""Check that the LO toggles in quadrature through a window."""
+
+import numpy as np
+
+from . import LO_HZ, MeasurementError
+
+PHASE_TOLERANCE_DEG = 20.0
+
+
+def crossings(time, value, threshold):
+    """Interpolated rising and falling threshold crossings."""
+    above = value > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    moments = time[index] + fraction * (time[index + 1] - time[index])
+    rising = above[index + 1]
+    return moments[rising], moments[~rising]
+
+
+def pulse_centres(time, value, threshold, start, stop):
+    rising, falling = crossings(time, value, threshold)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    centres = []
+    for moment in rising:
+        later = falling[falling > moment]
+        if later.size and later[0] <= stop:
+            centres.append(0.5 * (moment + later[0]))
+    return rising, np.array(centres)
+
+
+def quadrature_error(time, lo_i, lo_q, start, stop, threshold, frequency=LO_HZ):
+    """Q's lead over I less 90 deg, from the centres of the high pulses.
+
+    Fails if either phase misses a toggle or if the lead is far from 90 deg."""
+    time = np.asarray(time, dtype=float)
+    lo_i = np.asarray(lo_i, dtype=float)
+    lo_q = np.asarray(lo_q, dtype=float)
+    if not (time.shape == lo_i.shape == lo_q.shape) or time.size < 4:
+        raise MeasurementError("LO waveforms differ in length or are empty")
+    if not (np.all(np.isfinite(lo_i)) and np.all(np.isfinite(lo_q))):
+        raise MeasurementError("LO waveform holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError("LO window lies outside the waveform")
+
+    period = 1.0 / frequency
+    cycles = (stop - start) / period
+    centres = {}
+    for name, wave in (("I", lo_i), ("Q", lo_q)):
+        rising, centres[name] = pulse_centres(time, wave, threshold, start, stop)
+        if rising.size < int(cycles) - 1:
+            raise MeasurementError(f"LO {name} rose {rising.size} times in {cycles:.0f} cycles")
+        gaps = np.diff(np.concatenate(([start], rising, [stop])))
+        if gaps.max() > 1.5 * period:
+            raise MeasurementError(f"LO {name} stopped toggling for {gaps.max() * 1e9:.2f} ns")
+
+    leads = []
+    for moment in centres["I"]:
+        before = centres["Q"][centres["Q"] < moment]
+        if before.size:
+            leads.append(((moment - before[-1]) % period) / period * 360.0)
+    if not leads:
+        raise MeasurementError("no LO cycle with both phases inside the window")
+    lead = float(np.mean(leads))
+    error = lead - 90.0
+    if abs(error) > PHASE_TOLERANCE_DEG:
+        raise MeasurementError(f"LO Q leads I by {lead:.1f} deg, not 90")
+    return error
