@@ -1,7 +1,7 @@
 CONFIG := signoff/iceiq.toml
 CORNER ?= tt
 
-.PHONY: all test downconvert bench signoff ron crossings clean
+.PHONY: all test downconvert bench signoff ron predistort clean
 
 all: test
 
@@ -16,6 +16,9 @@ bench:
 
 ron:
 	signoff sim $(CONFIG) ron --corner slow_cold
+
+predistort:
+	python3 -m iceiq.predistort
 
 signoff:
 	signoff run $(CONFIG)

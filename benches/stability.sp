@@ -1,5 +1,6 @@
 loop gain of the four filter amplifiers in place, differential and common mode, Tian's method
 .include $ROOT/cells/cb_filter.spice
+.include $ROOT/cells/ota.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref dc 20u
@@ -27,13 +28,13 @@ xhqn y2qn 0 cap_cmim w=25.8u l=25.8u
 
 * each amplifier as in the ota cell, with the loop broken at its outputs
 * so that the common-mode feedback loop is opened too
-x1icore s1ivp s1ivn a1ip a1in pg1i ib1 vdd 0 ota_core
+x1icore s1ivp s1ivn a1ip a1in pg1i ib1 vdd 0 ota_core cc={cc_section1} rz={rz_section1}
 x1icmfb y1ip y1in vcm pg1i ib1 vdd 0 ota_cmfb
-x1qcore s1qvp s1qvn a1qp a1qn pg1q ib2 vdd 0 ota_core
+x1qcore s1qvp s1qvn a1qp a1qn pg1q ib2 vdd 0 ota_core cc={cc_section1} rz={rz_section1}
 x1qcmfb y1qp y1qn vcm pg1q ib2 vdd 0 ota_cmfb
-x2icore s2ivp s2ivn a2ip a2in pg2i ib3 vdd 0 ota_core
+x2icore s2ivp s2ivn a2ip a2in pg2i ib3 vdd 0 ota_core cc={cc_section2} rz={rz_section2}
 x2icmfb y2ip y2in vcm pg2i ib3 vdd 0 ota_cmfb
-x2qcore s2qvp s2qvn a2qp a2qn pg2q ib4 vdd 0 ota_core
+x2qcore s2qvp s2qvn a2qp a2qn pg2q ib4 vdd 0 ota_core cc={cc_section2} rz={rz_section2}
 x2qcmfb y2qp y2qn vcm pg2q ib4 vdd 0 ota_cmfb
 
 * loop probes

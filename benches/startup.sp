@@ -15,8 +15,8 @@ rclkp_zero cp zero_clk_p 50
 rclkn_zero cn zero_clk_n 50
 izero vdd zero_iref dc 20u
 rref_zero vdd zero_iref 1meg
-cifp_zero zero_if_p zero_sp 10n
-cifn_zero zero_if_n zero_sn 10n
+cifp_zero zero_if_p zero_sp 100p
+cifn_zero zero_if_n zero_sn 100p
 rifp_zero zero_sp 0 50
 rifn_zero zero_sn 0 50
 
@@ -27,16 +27,36 @@ rclkp_preset cp preset_clk_p 50
 rclkn_preset cn preset_clk_n 50
 ipreset vdd preset_iref dc 20u
 rref_preset vdd preset_iref 1meg
-cifp_preset preset_if_p preset_sp 10n
-cifn_preset preset_if_n preset_sn 10n
+cifp_preset preset_if_p preset_sp 100p
+cifn_preset preset_if_n preset_sn 100p
 rifp_preset preset_sp 0 50
 rifn_preset preset_sn 0 50
 
-* every ota output of the second copy starts at vdd
-.ic v(xpreset.xfilter.s1ip)={vdd} v(xpreset.xfilter.s1in)={vdd} v(xpreset.xfilter.s1qp)={vdd} v(xpreset.xfilter.s1qn)={vdd} v(preset_oip)={vdd} v(preset_oin)={vdd} v(preset_oqp)={vdd} v(preset_oqn)={vdd}
+* every ota output of the second copy held at vdd through the ramp
+* An .ic on these nodes does not hold them once the supply ramp starts, so switches do.
+vhold hold 0 pwl(0 1 0.999u 1 1u 0)
+.model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+shold1ip xpreset.xfilter.s1ip vdd hold 0 hold_switch
+shold1in xpreset.xfilter.s1in vdd hold 0 hold_switch
+shold1qp xpreset.xfilter.s1qp vdd hold 0 hold_switch
+shold1qn xpreset.xfilter.s1qn vdd hold 0 hold_switch
+shold2ip preset_oip vdd hold 0 hold_switch
+shold2in preset_oin vdd hold 0 hold_switch
+shold2qp preset_oqp vdd hold 0 hold_switch
+shold2qn preset_oqn vdd hold 0 hold_switch
 
-.option method=gear reltol=1e-4
-.tran 50p 7u 0 200p uic
+* sampling holds on every output
+xhold_zero_ip zero_oip 0 cap_cmim w=25.8u l=25.8u
+xhold_zero_in zero_oin 0 cap_cmim w=25.8u l=25.8u
+xhold_zero_qp zero_oqp 0 cap_cmim w=25.8u l=25.8u
+xhold_zero_qn zero_oqn 0 cap_cmim w=25.8u l=25.8u
+xhold_preset_ip preset_oip 0 cap_cmim w=25.8u l=25.8u
+xhold_preset_in preset_oin 0 cap_cmim w=25.8u l=25.8u
+xhold_preset_qp preset_oqp 0 cap_cmim w=25.8u l=25.8u
+xhold_preset_qn preset_oqn 0 cap_cmim w=25.8u l=25.8u
+
+.option method=gear reltol=1e-3
+.tran 1n 6.2u 0 1n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,11 +1,25 @@
+.param cc_section1=0.49p rz_section1=2.5k cc_section2=2p rz_section2=500
+
 .subckt cb_filter iip iin qip qin oip oin oqp oqn t2 t1 t0 ib1 ib2 ib3 ib4 vcm vdd vss
+xnetwork iip iin qip qin oip oin oqp oqn t2 t1 t0 s1ivp s1ivn s1ip s1in s1qvp s1qvn s1qp s1qn s2ivp s2ivn s2qvp s2qvn vdd vss cb_network
+
+* section 1
+xota1i s1ivp s1ivn s1ip s1in vcm ib1 vdd vss ota cc={cc_section1} rz={rz_section1}
+xota1q s1qvp s1qvn s1qp s1qn vcm ib2 vdd vss ota cc={cc_section1} rz={rz_section1}
+
+* section 2
+* Its loop gain, with the larger feedback factor of its resistors, crosses higher, so it
+* needs twice the Miller capacitance for phase margin.
+xota2i s2ivp s2ivn oip oin vcm ib3 vdd vss ota cc={cc_section2} rz={rz_section2}
+xota2q s2qvp s2qvn oqp oqn vcm ib4 vdd vss ota cc={cc_section2} rz={rz_section2}
+.ends cb_filter
+
+.subckt cb_network iip iin qip qin oip oin oqp oqn t2 t1 t0 s1ivp s1ivn s1ip s1in s1qvp s1qvn s1qp s1qn s2ivp s2ivn s2qvp s2qvn vdd vss
 * resistor values at code 011, damping and cross-coupling predistorted for the ota excess phase
-.param rin1=1.5k rd1=7.57k rx1=1.056k
-.param rin2=23k rd2=34.9k rx2=5.59k
+.param rin1=1.5k rd1=7.49k rx1=1.061k
+.param rin2=23k rd2=28.2k rx2=5.443k
 
 * section 1, pole -a + j w1
-xota1i s1ivp s1ivn s1ip s1in vcm ib1 vdd vss ota
-xota1q s1qvp s1qvn s1qp s1qn vcm ib2 vdd vss ota
 * 80 pF: section 1 integrating cap
 xc1ip s1ivn s1ip cap_cmim w=230.9u l=230.9u
 xc1in s1ivp s1in cap_cmim w=230.9u l=230.9u
@@ -28,8 +42,6 @@ xrx1qp s1in s1qvn t2 t1 t0 vdd vss rtrim r={rx1}
 xrx1qn s1ip s1qvp t2 t1 t0 vdd vss rtrim r={rx1}
 
 * section 2, pole -a + j w2
-xota2i s2ivp s2ivn oip oin vcm ib3 vdd vss ota
-xota2q s2qvp s2qvn oqp oqn vcm ib4 vdd vss ota
 * 20 pF: section 2 integrating cap
 xc2ip s2ivn oip cap_cmim w=115.4u l=115.4u
 xc2in s2ivp oin cap_cmim w=115.4u l=115.4u
@@ -71,4 +83,4 @@ xg2ip s2ivp vss cparasitic c=20f
 xg2in s2ivn vss cparasitic c=20f
 xg2qp s2qvp vss cparasitic c=20f
 xg2qn s2qvn vss cparasitic c=20f
-.ends cb_filter
+.ends cb_network

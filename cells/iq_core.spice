@@ -1,4 +1,4 @@
-.subckt iq_core clkp clkn ifp ifn ip in qp qn vcm vdd vss
+.subckt iq_core clkp clkn ifp ifn ip in qp qn vdd vss
 
 xdivider clkp clkn i ib q qb vdd vss lo_divider
 
@@ -12,10 +12,14 @@ xdriverqb qb lo_qb pre_qb pre_q vdd vss lo_driver
 xmixeri ifp ifn lo_i lo_ib ip in vss mixer_quad
 xmixerq ifp ifn lo_q lo_qb qp qn vss mixer_quad
 
-* if pins held at vcm while the lo is idle
-* about 20 kohm, far above the 100 ohm source
-xbiasp ifp vcm vss rppd w=0.5u l=38u b=0
-xbiasn ifn vcm vss rppd w=0.5u l=38u b=0
+* if pin bias
+* Each pin has its own divider to a quarter of vdd, the filter's common mode, with 4 kohm
+* Thevenin resistance, so that a 100 pF input coupling capacitor charges within the start-up
+* time. Tying the pins to the filter's vcm instead let the filter's common-mode current move vcm.
+xbiasup ifp vdd vss rppd w=0.5u l=31.4u b=0
+xbiasdp ifp vss vss rppd w=0.5u l=10.4u b=0
+xbiasun ifn vdd vss rppd w=0.5u l=31.4u b=0
+xbiasdn ifn vss vss rppd w=0.5u l=10.4u b=0
 
 * wire load estimates
 xwirei lo_i vss cparasitic c=40f

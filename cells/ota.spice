@@ -21,12 +21,12 @@ xmp pg pg vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7
 
 .ends ota_cmfb
 
-.subckt ota inp inn outp outn vcm ibias vdd vss
-xcore inp inn outp outn pg ibias vdd vss ota_core
+.subckt ota inp inn outp outn vcm ibias vdd vss params: cc=0.49p rz=2.5k
+xcore inp inn outp outn pg ibias vdd vss ota_core cc={cc} rz={rz}
 xcmfb outp outn vcm pg ibias vdd vss ota_cmfb
 .ends ota
 
-.subckt ota_core inp inn outp outn pg ibias vdd vss
+.subckt ota_core inp inn outp outn pg ibias vdd vss params: cc=0.49p rz=2.5k
 
 * bias
 xmbias ibias ibias vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u $ 10 uA reference diode, long L for mirror accuracy
@@ -66,10 +66,10 @@ xm6a outp pg vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=7.5p ad=7.5p ps=36u pd=36
 xm6b outn pg vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=7.5p ad=7.5p ps=36u pd=36u $ 30x the common-mode diode, 150 uA
 
 * miller compensation
-xrza xa za vss rppd w=1u l=9.6u b=0 $ 2.5 kohm, zero in the left half plane near the output pole
-xrzb xb zb vss rppd w=1u l=9.6u b=0 $ 2.5 kohm, zero in the left half plane near the output pole
-xcca za outp cap_cmim w=18.1u l=18.1u $ 0.49 pF, sets the loaded GBW with gm of the pair
-xccb zb outn cap_cmim w=18.1u l=18.1u $ 0.49 pF, sets the loaded GBW with gm of the pair
+xrza xa za vss rppd w=1u l={(rz-70)*1.012e-6/260} b=0 $ zero in the left half plane near the output pole
+xrzb xb zb vss rppd w=1u l={(rz-70)*1.012e-6/260} b=0 $ zero in the left half plane near the output pole
+xcca za outp cap_cmim w={sqrt(cc/1.5e-3)} l={sqrt(cc/1.5e-3)} $ sets the loaded GBW with gm of the pair
+xccb zb outn cap_cmim w={sqrt(cc/1.5e-3)} l={sqrt(cc/1.5e-3)} $ sets the loaded GBW with gm of the pair
 
 * wire load
 xwpa outp vss cparasitic c=20f

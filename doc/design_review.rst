@@ -31,7 +31,7 @@ The plan was reviewed before design work began, by hand calculation and reading 
      - A switch length chosen for the lowest threshold and a 2.5 % Ron target cost 0.5 to 2.7 mA in the LO path against 0.2 mA.
      - serious
      - The switch length gives the lowest Ron times gate capacitance at slow_cold. Ron is about 6 % of the section-1 input resistor, since only its I/Q mismatch matters. Divider and drivers are budgeted at 0.6 mA.
-     - Ron bench of the switch at slow_cold (recorded in the README); ``lo_current_ma`` printed by the downconvert bench.
+     - Ron bench of the switch (``benches/ron.sp``) at slow_cold, recorded in doc/runs.md, which moved the switch to 0.13 um; ``lo_current_ma`` printed by the downconvert bench.
    * - R5
      - The noise budget left out section 2 and the OTAs, about 30 nV/rtHz in all against the 20 nV/rtHz stretch row.
      - serious (stretch row)
@@ -41,12 +41,12 @@ The plan was reviewed before design work began, by hand calculation and reading 
      - The downconvert command can exceed the 30 min time-out of signoff: two long transients with PSP devices, doubled by gear integration.
      - serious (schedule)
      - minutes = 60 on that bench, settling cut to about five time constants with a second window as its check, and planted faults aimed at short benches.
-     - Run times recorded in the README; the downconvert bench fails when gain moves by more than 0.1 dB between its two windows.
+     - Run times recorded in doc/runs.md; the downconvert bench fails when gain moves by more than 0.1 dB between its final window and the one half a window earlier.
    * - R7
      - Filter values ignored the OTA's excess phase. At 50 MHz in-place GBW the conversion gain reaches 12.2 dB and fails the gain row.
      - minor
      - R_d and R_x are predistorted for the in-place GBW, which must be at least 65 MHz at every corner.
-     - Stability bench prints each OTA's in-place GBW; gain row at every corner.
+     - ``make predistort`` (``iceiq.predistort``) fits the in-place poles at code 011, tt; the stability bench prints each OTA's in-place GBW; gain row at every corner. The 65 MHz floor is not met: section 1 reaches 55 MHz at fast_hot, and section 2 was given 38 MHz to hold its phase margin (doc/failures.md). Section 2's GBW varies by only 2 % over the corners, so its predistortion holds, and the gain row judges the result.
    * - R8
      - The trim residue at fast_hot leaves almost nothing for peak finding, and a sweep of 100 points a decade errs by up to 1.15 %.
      - minor
@@ -60,5 +60,5 @@ The plan was reviewed before design work began, by hand calculation and reading 
    * - S1
      - Every bench trimmed again at its own temperature, although a production part keeps one code. A part 17.6 % high at 27 C takes code 001 (+3.5 %). At -40 C rppd falls by 1.1 % and the centre error reaches +4.7 %, so the 4 % row fails. With linear steps the worst residue (3.7 %) left no room for that drift.
      - serious
-     - Every bench chooses the code at 27 C with the corner's process, resistor and capacitor models, then holds it at the corner's temperature. The codes follow equal ratios of 6 %, so the worst residue is half a step everywhere.
-     - Trim, downconvert and mismatch benches (``iceiq.bench.filter_ac.production_trim``).
+     - Every bench chooses the code at 27 C with the corner's process, resistor and capacitor models, then holds it at the corner's temperature. The codes follow equal ratios of 6.5 %, so the worst residue at 27 C is half a step everywhere in the range.
+     - Trim, downconvert and mismatch benches (``iceiq.bench.filter_ac.production_trim``). The project's row centre_held_worst takes the trim bench's sweeps at 27 C and at the corner temperature and finds the worst held error of a part anywhere in the trim range. It is not met (4.75 % at slow_cold, 5.47 % at fast_hot), because the centre drifts by +1.5 % from 27 to -40 C and by -2.1 % from 27 to 85 C at a held code, more than the 0.8 % that 6.5 % steps leave. It stands in signoff/pending.

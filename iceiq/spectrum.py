@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import IF_BIN, WINDOW_SAMPLES, MeasurementError
+from . import LOW_IF_BIN, WINDOW_SAMPLES, MeasurementError
 
 
 def _finite_array(values, name, dtype=float):
@@ -27,7 +27,7 @@ def window_spectrum(in_phase, quadrature, samples=WINDOW_SAMPLES):
     return np.fft.fft(i_samples + 1j * q_samples) / samples
 
 
-def bin_pair(in_phase, quadrature, bin_index=IF_BIN, samples=WINDOW_SAMPLES):
+def bin_pair(in_phase, quadrature, bin_index=LOW_IF_BIN, samples=WINDOW_SAMPLES):
     """Z(+f) and Z(-f) of one window."""
     spectrum = window_spectrum(in_phase, quadrature, samples)
     return spectrum[bin_index], spectrum[-bin_index]

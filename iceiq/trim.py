@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import IF_HZ, MeasurementError
+from . import LOW_IF_HZ, MeasurementError
 from .table import read_table
 
 CODES = range(8)
@@ -61,7 +61,7 @@ def centre_frequency(frequency, response):
     return 0.5 * (low + high)
 
 
-def error_pct(centre, target=IF_HZ):
+def error_pct(centre, target=LOW_IF_HZ):
     return 100.0 * (centre - target) / target
 
 
@@ -69,7 +69,7 @@ def error_pct(centre, target=IF_HZ):
 class TrimResult:
     code: int
     centres: dict = field(repr=False)
-    target: float = IF_HZ
+    target: float = LOW_IF_HZ
 
     @property
     def error_pct(self):
@@ -84,7 +84,7 @@ class TrimResult:
         return abs(self.error_pct) > LIMIT_PCT
 
 
-def pick_code(centres, target=IF_HZ):
+def pick_code(centres, target=LOW_IF_HZ):
     """The code whose centre lies closest to target; a tie goes to the lower code."""
     missing = [code for code in CODES if code not in centres]
     if missing:
@@ -97,7 +97,7 @@ def pick_code(centres, target=IF_HZ):
                       target=target)
 
 
-def trim_from_sweeps(sweeps, target=IF_HZ):
+def trim_from_sweeps(sweeps, target=LOW_IF_HZ):
     """sweeps maps each code to (frequency, complex response)."""
     centres = {}
     for code in CODES:
@@ -116,3 +116,21 @@ def read_sweep(path):
     table = read_table(path, columns=("frequency", "i_out", "q_out"))
     response = 0.5 * (table["i_out"] + 1j * table["q_out"])
     return table["frequency"].real, response
+
+
+def worst_held_error_pct(trim_centres, use_centres, target=LOW_IF_HZ, points=4001):
+    """Worst centre error at the use temperature over parts spread anywhere in the trim range.
+
+    A process spread scales every code's centre by one factor. Each part is trimmed on its
+    centres at test temperature and keeps that code, and its error at the use temperature is
+    read from the same factor and the simulated drift of that code."""
+    for centres in (trim_centres, use_centres):
+        pick_code(centres, target)
+    lowest = target / max(trim_centres.values())
+    highest = target / min(trim_centres.values())
+    worst = 0.0
+    for factor in np.linspace(lowest, highest, points):
+        code = pick_code({code: factor * trim_centres[code] for code in CODES}, target).code
+        error = error_pct(factor * use_centres[code], target)
+        worst = max(worst, abs(error))
+    return worst

@@ -2,16 +2,16 @@
 
 import numpy as np
 
-from iceiq import IF_HZ
+from iceiq import LOW_IF_HZ
 
 EDGE_HZ = 0.2121e6
 UPPER_POLE_HZ = 1.8371e6
 LOWER_POLE_HZ = 1.4129e6
 
 
-def bandpass(frequency, centre=IF_HZ, damping_imbalance=0.0, gain=4.4):
+def bandpass(frequency, centre=LOW_IF_HZ, damping_imbalance=0.0, gain=4.4):
     """Shifted second-order Butterworth; the first pole's real part scaled by 1 + imbalance."""
-    scale = centre / IF_HZ
+    scale = centre / LOW_IF_HZ
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     first = 2 * np.pi * scale * (-EDGE_HZ * (1 + damping_imbalance) + 1j * UPPER_POLE_HZ)
     second = 2 * np.pi * scale * (-EDGE_HZ + 1j * LOWER_POLE_HZ)

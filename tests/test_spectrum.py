@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from iceiq import IF_HZ, SAMPLE_HZ, WANTED_HZ, WINDOW_S, MeasurementError
+from iceiq import LOW_IF_HZ, SAMPLE_HZ, WANTED_HZ, WINDOW_S, MeasurementError
 from iceiq.spectrum import (bin_pair, conversion_gain_db, image_rejection_db,
                             tone_amplitude, window_spectrum)
 
@@ -14,7 +14,7 @@ def complex_tone(amplitude, frequency, phase=0.0):
 
 
 def test_positive_tone_lands_in_bin_plus_four():
-    in_phase, quadrature = complex_tone(0.037, IF_HZ, 0.4)
+    in_phase, quadrature = complex_tone(0.037, LOW_IF_HZ, 0.4)
     spectrum = window_spectrum(in_phase, quadrature)
     assert abs(spectrum[4]) == pytest.approx(0.037, rel=1e-9)
     assert abs(spectrum[-4]) < 1e-12
@@ -22,14 +22,14 @@ def test_positive_tone_lands_in_bin_plus_four():
 
 
 def test_swapped_quadrature_sign_moves_tone_to_bin_minus_four():
-    in_phase, quadrature = complex_tone(0.037, IF_HZ)
+    in_phase, quadrature = complex_tone(0.037, LOW_IF_HZ)
     plus, minus = bin_pair(in_phase, -quadrature)
     assert abs(plus) < 1e-12
     assert abs(minus) == pytest.approx(0.037, rel=1e-9)
 
 
 def test_amplitude_factor_of_two_is_seen():
-    in_phase, quadrature = complex_tone(0.02, IF_HZ)
+    in_phase, quadrature = complex_tone(0.02, LOW_IF_HZ)
     plus, _ = bin_pair(2 * in_phase, 2 * quadrature)
     assert abs(plus) == pytest.approx(0.04, rel=1e-9)
     assert conversion_gain_db(plus, 0.01) == pytest.approx(12.0412, abs=1e-3)
@@ -43,7 +43,7 @@ def test_wrong_sample_count_fails(count):
 
 
 def test_non_finite_or_garbled_samples_fail():
-    in_phase, quadrature = complex_tone(0.01, IF_HZ)
+    in_phase, quadrature = complex_tone(0.01, LOW_IF_HZ)
     in_phase[5] = np.nan
     with pytest.raises(MeasurementError):
         window_spectrum(in_phase, quadrature)
@@ -88,9 +88,9 @@ def test_image_rejection_scales_with_each_input_amplitude():
 
 
 def test_image_rejection_from_samples_with_a_quadrature_leak():
-    wanted = complex_tone(0.03, IF_HZ)
-    image_main = complex_tone(4e-4, -IF_HZ)
-    image_leak = complex_tone(3e-4, IF_HZ, 1.1)
+    wanted = complex_tone(0.03, LOW_IF_HZ)
+    image_main = complex_tone(4e-4, -LOW_IF_HZ)
+    image_leak = complex_tone(3e-4, LOW_IF_HZ, 1.1)
     image = (image_main[0] + image_leak[0], image_main[1] + image_leak[1])
     wanted_plus, _ = bin_pair(*wanted)
     image_plus, image_minus = bin_pair(*image)

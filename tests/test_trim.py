@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from iceiq import IF_HZ, MeasurementError
-from iceiq.trim import centre_frequency, pick_code, read_sweep, trim_from_sweeps
+from iceiq import LOW_IF_HZ, MeasurementError
+from iceiq.trim import (centre_frequency, pick_code, read_sweep, trim_from_sweeps,
+                        worst_held_error_pct)
 
 from synthetic import bandpass, grid
 
@@ -26,15 +27,15 @@ def test_centre_between_sweep_points():
 
 def test_flat_top_with_damping_imbalance():
     frequency = grid(step=1e3)
-    response = bandpass(frequency, IF_HZ, damping_imbalance=0.005)
+    response = bandpass(frequency, LOW_IF_HZ, damping_imbalance=0.005)
     found = centre_frequency(frequency, response)
-    assert found == pytest.approx(IF_HZ, rel=2e-3)
+    assert found == pytest.approx(LOW_IF_HZ, rel=2e-3)
     peak = frequency[np.argmax(np.abs(response))]
-    assert abs(peak / IF_HZ - 1) > 0.01
+    assert abs(peak / LOW_IF_HZ - 1) > 0.01
 
 
 def centres_with_errors(errors_pct):
-    return {code: IF_HZ * (1 + error / 100) for code, error in enumerate(errors_pct)}
+    return {code: LOW_IF_HZ * (1 + error / 100) for code, error in enumerate(errors_pct)}
 
 
 @pytest.mark.parametrize("errors, code", [
@@ -50,7 +51,7 @@ def test_unequal_candidates_in_both_orders(errors, code):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_tie_goes_to_the_lower_code(order):
-    centres = {code: IF_HZ * (1 + 0.06 * (code - 3.5)) for code in range(8)}
+    centres = {code: LOW_IF_HZ * (1 + 0.06 * (code - 3.5)) for code in range(8)}
     centres = dict(list(centres.items())[::order])
     assert pick_code(centres).code == 3
 
@@ -72,7 +73,7 @@ def test_best_code_over_the_limit_is_a_miss():
 def test_whole_trim_from_synthetic_sweeps():
     frequency = grid()
     factors = 1.06 ** (np.arange(8) - 3)
-    sweeps = {code: (frequency, bandpass(frequency, 0.93 * IF_HZ * factor))
+    sweeps = {code: (frequency, bandpass(frequency, 0.93 * LOW_IF_HZ * factor))
               for code, factor in enumerate(factors)}
     result = trim_from_sweeps(sweeps)
     assert result.code == 4
@@ -104,7 +105,7 @@ def test_non_finite_and_missing_sweeps_fail():
     with pytest.raises(MeasurementError, match="code 7"):
         trim_from_sweeps(sweeps)
     with pytest.raises(MeasurementError):
-        pick_code({code: IF_HZ for code in range(8)} | {5: float("inf")})
+        pick_code({code: LOW_IF_HZ for code in range(8)} | {5: float("inf")})
 
 
 def test_sweep_file_round_trip(tmp_path):
@@ -127,3 +128,32 @@ def test_bad_sweep_files_fail(name):
     with pytest.raises(MeasurementError):
         frequency, response = read_sweep(CASES / name)
         centre_frequency(frequency, response)
+
+
+def test_held_worst_adds_half_step_and_drift():
+    step = 1.06
+    trim_centres = {code: LOW_IF_HZ * step ** (code - 3) for code in range(8)}
+    use_centres = {code: 1.015 * centre for code, centre in trim_centres.items()}
+    worst = worst_held_error_pct(trim_centres, use_centres)
+    # the worst part sits midway between two codes at test temperature
+    expected = 100 * (1.015 * 2 * step / (1 + step) - 1)
+    assert worst == pytest.approx(expected, abs=0.01)
+
+
+def test_held_worst_without_drift_is_half_step():
+    trim_centres = {code: LOW_IF_HZ * 1.06 ** (code - 3) for code in range(8)}
+    worst = worst_held_error_pct(trim_centres, dict(trim_centres))
+    assert worst == pytest.approx(100 * 0.06 / 2.06, abs=0.01)
+    assert worst < 3.0
+
+
+def test_held_worst_sees_a_drift_down():
+    trim_centres = {code: LOW_IF_HZ * 1.06 ** (code - 3) for code in range(8)}
+    use_centres = {code: 0.98 * centre for code, centre in trim_centres.items()}
+    assert worst_held_error_pct(trim_centres, use_centres) > 4.5
+
+
+def test_held_worst_needs_every_code():
+    trim_centres = {code: LOW_IF_HZ for code in range(7)}
+    with pytest.raises(MeasurementError):
+        worst_held_error_pct(trim_centres, trim_centres)

@@ -3,6 +3,7 @@
 python3 -m iceiq.bench.downconvert, started by signoff once per corner."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -22,6 +23,8 @@ SETTLED_DB = 0.1
 CLOCK_PERIOD = 1 / CLOCK_HZ
 SAMPLE_PERIOD = 1 / SAMPLE_HZ
 HOLD_READ_S = 25e-9
+TRAN_OPTIONS = "method=trap reltol=1e-3"
+MAX_STEP = "1n"
 
 
 def sample_times(start):
@@ -49,8 +52,8 @@ rclkn cn clk_n 50
 {source}
 rsp sp ap 50
 rsn sn an 50
-cacp ap if_p 10n
-cacn an if_n 10n
+cacp ap if_p 100p
+cacn an if_n 100p
 
 * 13 MHz sampling switches and 1 pF holds on every output
 {sampler(vdd)}
@@ -59,7 +62,7 @@ cacn an if_n 10n
 
 def sampler(vdd):
     track = SAMPLE_PERIOD / 2 - 100e-12
-    first_open = SETTLE_S - WINDOW_S
+    first_open = SETTLE_S - WINDOW_S / 2
     delay = (first_open - track - 150e-12) % SAMPLE_PERIOD
     lines = [f"vsample sample 0 pulse(0 {vdd:g} {delay:.6e} 100p 100p {track:.6e} {SAMPLE_PERIOD:.6e})"]
     for name in ("ip", "in", "qp", "qn"):
@@ -88,9 +91,9 @@ def transient(run, code, frequency, label):
     nodes = " ".join(f"v({node})" for node in LO_NODES)
     body = circuit(code, run.vdd, running_clock(run.vdd, window_end), tone_source(frequency))
     body += f"""
-.option method=gear reltol=1e-4
+.option {TRAN_OPTIONS}
 .save v(if_p) v(if_n) v(hold_ip) v(hold_in) v(hold_qp) v(hold_qn) {nodes} i(vdd)
-.tran 20p {stop:.6e} 0 100p
+.tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -99,9 +102,13 @@ wrdata {label}.txt v(if_p) v(if_n) v(hold_ip) v(hold_in) v(hold_qp) v(hold_qn) {
 .endc
 """
     run.simulate(label, body, parents=("iq_downconverter", "iq_core", "cb_filter"))
+    return read_wave(run.folder / f"{label}.txt")
+
+
+def read_wave(path):
     columns = ("time", "if_p", "if_n", "hold_ip", "hold_in", "hold_qp", "hold_qn",
                "lo_i", "lo_q", "supply")
-    return {name: values.real for name, values in read_table(run.folder / f"{label}.txt", columns).items()}
+    return {name: values.real for name, values in read_table(path, columns).items()}
 
 
 def window_bins(wave, start):
@@ -127,7 +134,7 @@ def noise_density(run, code):
 .control
 noise v(out_ip,out_in) vsp lin 1 1.625e6 1.625e6
 setplot noise1
-let density = onoise_spectrum[0]
+let density = onoise_spectrum
 echo "output noise density $&density V/rtHz"
 .endc
 """
@@ -141,58 +148,66 @@ echo "output noise density $&density V/rtHz"
     raise MeasurementError("noise run printed no density")
 
 
+def tone_figures(waves, vdd):
+    """Gain, image rejection and supply currents from the wanted and image transients."""
+    early = SETTLE_S - WINDOW_S / 2
+    results = {}
+    for label, frequency in (("wanted", WANTED_HZ), ("image", IMAGE_HZ)):
+        wave = waves[label]
+        error = check_lo(wave, vdd, SETTLE_S)
+        print(f"{label} run: LO in quadrature through the window, error {error:+.3f} deg")
+        results[label] = dict(amplitude=pin_amplitude(wave, frequency, SETTLE_S),
+                              bins=window_bins(wave, SETTLE_S),
+                              early_amplitude=pin_amplitude(wave, frequency, early),
+                              early_bins=window_bins(wave, early))
+
+    wanted, image = results["wanted"], results["image"]
+    gain = conversion_gain_db(wanted["bins"][0], wanted["amplitude"])
+    early_gain = conversion_gain_db(wanted["early_bins"][0], wanted["early_amplitude"])
+    if abs(gain - early_gain) > SETTLED_DB:
+        raise MeasurementError(f"gain moved {gain - early_gain:+.3f} dB between windows: not settled")
+    irr = image_rejection_db(wanted["bins"][0], wanted["amplitude"], *image["bins"],
+                             image["amplitude"])
+    early_irr = image_rejection_db(wanted["early_bins"][0], wanted["early_amplitude"],
+                                   *image["early_bins"], image["early_amplitude"])
+    print(f"previous window: gain {early_gain:.3f} dB, image rejection {early_irr:.2f} dB")
+    print(f"IF pin amplitude {wanted['amplitude'] * 1e3:.3f} mV (wanted), "
+          f"{image['amplitude'] * 1e3:.3f} mV (image)")
+
+    wave = waves["wanted"]
+    window = (wave["time"] >= SETTLE_S) & (wave["time"] <= SETTLE_S + WINDOW_S)
+    tail = wave["time"] >= SETTLE_S + WINDOW_S + TAIL_S / 3
+    supply = -np.trapezoid(wave["supply"][window], wave["time"][window]) / WINDOW_S
+    held = -np.mean(wave["supply"][tail])
+    print(f"supply {supply * 1e3:.3f} mA with the clock running, {held * 1e3:.3f} mA held")
+    return dict(gain=gain, irr=irr, supply=supply, lo_current=supply - held,
+                wanted_gain=abs(wanted["bins"][0]) / wanted["amplitude"])
+
+
 def main():
     try:
         run = Run.from_environment()
         trimmed = production_trim(run)
         print(f"code {trimmed.code:03b} chosen at 27 C, residue there {trimmed.error_pct:+.2f} %")
 
-        waves = {}
-        for label, frequency in (("wanted", WANTED_HZ), ("image", IMAGE_HZ)):
-            waves[label] = transient(run, trimmed.code, frequency, label)
-        early = SETTLE_S - WINDOW_S
-        results = {}
-        for label, frequency in (("wanted", WANTED_HZ), ("image", IMAGE_HZ)):
-            wave = waves[label]
-            error = check_lo(wave, run.vdd, SETTLE_S)
-            print(f"{label} run: LO in quadrature through the window, error {error:+.3f} deg")
-            results[label] = dict(amplitude=pin_amplitude(wave, frequency, SETTLE_S),
-                                  bins=window_bins(wave, SETTLE_S),
-                                  early_amplitude=pin_amplitude(wave, frequency, early),
-                                  early_bins=window_bins(wave, early))
-
-        wanted, image = results["wanted"], results["image"]
-        gain = conversion_gain_db(wanted["bins"][0], wanted["amplitude"])
-        early_gain = conversion_gain_db(wanted["early_bins"][0], wanted["early_amplitude"])
-        if abs(gain - early_gain) > SETTLED_DB:
-            raise MeasurementError(f"gain moved {gain - early_gain:+.3f} dB between windows: not settled")
-        irr = image_rejection_db(wanted["bins"][0], wanted["amplitude"], *image["bins"],
-                                 image["amplitude"])
-        early_irr = image_rejection_db(wanted["early_bins"][0], wanted["early_amplitude"],
-                                       *image["early_bins"], image["early_amplitude"])
-        print(f"previous window: gain {early_gain:.3f} dB, image rejection {early_irr:.2f} dB")
-
-        wave = waves["wanted"]
-        window = (wave["time"] >= SETTLE_S) & (wave["time"] <= SETTLE_S + WINDOW_S)
-        tail = wave["time"] >= SETTLE_S + WINDOW_S + TAIL_S / 3
-        supply = -np.trapezoid(wave["supply"][window], wave["time"][window]) / WINDOW_S
-        held = -np.mean(wave["supply"][tail])
-        lo_current = supply - held
+        tones = {"wanted": WANTED_HZ, "image": IMAGE_HZ}
+        with ThreadPoolExecutor(max_workers=len(tones)) as pool:
+            jobs = {label: pool.submit(transient, run, trimmed.code, frequency, label)
+                    for label, frequency in tones.items()}
+            waves = {label: job.result() for label, job in jobs.items()}
+        result = tone_figures(waves, run.vdd)
 
         density = noise_density(run, trimmed.code)
-        input_noise = density / (abs(wanted["bins"][0]) / wanted["amplitude"])
+        input_noise = density / result["wanted_gain"]
     except MeasurementError as error:
         print(f"downconvert bench failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"IF pin amplitude {wanted['amplitude'] * 1e3:.3f} mV (wanted), "
-          f"{image['amplitude'] * 1e3:.3f} mV (image)")
-    print(f"supply {supply * 1e3:.3f} mA with the clock running, {held * 1e3:.3f} mA held")
     print("noise is an estimate from .noise with the mixer held in one phase")
-    print(f"gain_db = {gain:.3f}")
-    print(f"irr_db = {irr:.3f}")
-    print(f"power_mw = {supply * run.vdd * 1e3:.4f}")
-    print(f"lo_current_ma = {lo_current * 1e3:.4f}")
+    print(f"gain_db = {result['gain']:.3f}")
+    print(f"irr_db = {result['irr']:.3f}")
+    print(f"power_mw = {result['supply'] * run.vdd * 1e3:.4f}")
+    print(f"lo_current_ma = {result['lo_current'] * 1e3:.4f}")
     print(f"input_noise_nv = {input_noise * 1e9:.3f}")
     return 0
 

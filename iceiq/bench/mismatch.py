@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from .. import CLOCK_HZ, IF_HZ, MeasurementError
+from .. import CLOCK_HZ, LOW_IF_HZ, MeasurementError
 from ..lo import quadrature_error
 from ..ngspice import Run
 from ..table import read_table
@@ -21,7 +21,7 @@ CORE_LO_NODES = tuple(node.replace("xdut.", "", 1) for node in LO_NODES)
 
 def image_response(run, code):
     """H(+f) with the quadrature drive and H(-f) with Q's phase reversed, at 1.625 MHz."""
-    point = f"ac lin 1 {IF_HZ:.6e} {IF_HZ:.6e}"
+    point = f"ac lin 1 {LOW_IF_HZ:.6e} {LOW_IF_HZ:.6e}"
     commands = (f"{set_code(code, run.vdd)}\n{point}\nwrdata plus.txt v(oip,oin) v(oqp,oqn)\n"
                 f"{negative_frequency()}{point}\nwrdata minus.txt v(oip,oin) v(oqp,oqn)\n")
     run.simulate("image_ac", NETLIST + control(commands), parents=("cb_filter",))
@@ -39,8 +39,8 @@ def divider_error(run):
     nodes = " ".join(f"v({node})" for node in CORE_LO_NODES)
     body = f"""
 vdd vdd 0 {{vdd}}
-vcm vcm 0 0.3
-xcore clk_p clk_n if_p if_n ip in qp qn vcm vdd 0 iq_core
+vcm vcm 0 {{vdd/4}}
+xcore clk_p clk_n if_p if_n ip in qp qn vdd 0 iq_core
 vclkp cp 0 pulse(0 {{vdd}} 0 100p 100p {high:.6e} {period:.6e})
 vclkn cn 0 pulse({{vdd}} 0 0 100p 100p {high:.6e} {period:.6e})
 rclkp cp clk_p 50
@@ -48,10 +48,10 @@ rclkn cn clk_n 50
 rsp if_p vcm 50
 rsn if_n vcm 50
 * filter input resistors into virtual grounds
-rip ip vcm 1.7k
-rin in vcm 1.7k
-rqp qp vcm 1.7k
-rqn qn vcm 1.7k
+rip ip vcm 1.5k
+rin in vcm 1.5k
+rqp qp vcm 1.5k
+rqn qn vcm 1.5k
 .option method=gear reltol=1e-4
 .save {nodes}
 .tran 10p {DIVIDER_STOP_S:.6e} 0 20p

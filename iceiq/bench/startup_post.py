@@ -15,7 +15,7 @@ from ..table import read_table
 
 RAMP_END_S = 1e-6
 CM_TOLERANCE = 5e-3
-CM_TARGET = 0.30
+CM_SHARE = 0.25
 CM_WINDOW = 0.08
 FINAL_S = 100e-9
 STARTS = ("zero", "preset")
@@ -44,8 +44,9 @@ def settle(table, prefix, vdd):
         final = float(np.mean(common[tail]))
         if np.ptp(common[tail]) > CM_TOLERANCE:
             raise MeasurementError(f"{prefix} {output}: common mode still moving at the end")
-        if abs(final - CM_TARGET) > CM_WINDOW:
-            raise MeasurementError(f"{prefix} {output}: common mode ends at {final:.3f} V")
+        if abs(final - CM_SHARE * vdd) > CM_WINDOW:
+            raise MeasurementError(f"{prefix} {output}: common mode ends at {final:.3f} V, "
+                                   f"not within {CM_WINDOW:g} V of {CM_SHARE * vdd:.3f} V")
         moments[output] = settling_time(time, common, final, CM_TOLERANCE, RAMP_END_S)
     return moments
 

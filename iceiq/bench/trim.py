@@ -6,7 +6,7 @@ import sys
 
 from .. import MeasurementError
 from ..ngspice import Run
-from ..trim import DEFAULT_CODE, centre_frequency, error_pct
+from ..trim import DEFAULT_CODE, centre_frequency, error_pct, worst_held_error_pct
 from .filter_ac import code_sweeps, production_trim
 
 
@@ -17,6 +17,8 @@ def main():
         sweeps = code_sweeps(run, run.header, "corner")
         held = error_pct(centre_frequency(*sweeps[trimmed.code]))
         untrimmed = error_pct(centre_frequency(*sweeps[DEFAULT_CODE]))
+        use_centres = {code: centre_frequency(*sweep) for code, sweep in sweeps.items()}
+        worst = worst_held_error_pct(trimmed.centres, use_centres)
     except MeasurementError as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
@@ -27,6 +29,8 @@ def main():
               f"at {run.temp:g} C")
     print(f"centre_error_pct = {held:.3f}")
     print(f"centre_untrimmed_pct = {untrimmed:.3f}")
+    print("worst part in the trim range, code chosen at 27 C and held:")
+    print(f"held_worst_pct = {worst:.3f}")
     return 0
 
 

@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while the first cut was simulated, with its cause and the fix that was made.
+
+## Section-2 phase margin below 55 degrees
+
+The stability bench gave section 2 a differential phase margin of 47 to 52 degrees at tt and 48.6 degrees at slow_cold, code 000, while section 1 had about 90 degrees. Doubling or quadrupling the Miller capacitor did not help, and the loop gain crossed unity at 210 to 220 MHz whatever its value.
+
+Cause: the 2.5 kohm nulling resistor put the compensation zero below the crossover, and above that zero the loop gain flattens at about gm1 times the resistor, which is 3 to 4 with the input pair in weak inversion. The crossover was then set by parasitic poles. Section 1 escaped because its 1 kohm loads cut the second-stage gain.
+
+Fix: the OTA takes the Miller capacitor and nulling resistor as parameters. Section 2 uses 2 pF and 500 ohm, which moves its in-place GBW to about 38 MHz and its margin to at least 73 degrees at every corner. Its damping and cross-coupling resistors were predistorted again for the lower GBW (28.2 k and 5.443 k).
+
+## Mixer switch length not at the lowest Ron times gate capacitance
+
+The first cut used 0.18 um switches. The Ron bench at slow_cold showed the product lowest at 0.13 um (3.69 ps against 4.23 ps at 0.18 um), because from 0.13 to 0.18 um Ron at a fixed width falls by 16 % while the gate capacitance rises by 37 %.
+
+Fix: 0.13 um switches, 24 um wide for about 100 ohm at slow_cold.
+
+## Downconvert transient far too slow
+
+A 0.3 us piece of the whole circuit took over two minutes, so one 7.8 us transient would have taken about an hour. The time step given to `.tran` (20 ps) also became its largest step, so every clock cycle took 350 steps.
+
+Fix: a 1 ns largest step, which leaves the clock edges to the step control, and the wanted and image transients run at the same time as two ngspice processes.
+
+## OTA outputs not held at VDD by an initial condition
+
+In the startup bench, an `.ic` of VDD on the OTA outputs did not keep them there once the supply ramp started, so the preset start was the same as the zero start.
+
+Fix: bench switches tie every OTA output to the supply until the end of the ramp and then open.
+
+## Settling check comparing windows too far apart
+
+The downconvert bench compared gain in the final window with the window 2.46 us earlier, which started only 2.5 us after the tone and had not settled (0.12 dB at reltol 1e-4).
+
+Fix: the earlier window starts half a window (1.23 us) before the final one. Gain still has to agree within 0.1 dB, which bounds the final window's error to about 0.03 dB for the slowest pole.
+
+## Filter common mode 110 mV high at fast_hot
+
+The startup bench at fast_hot ended with every filter output at 0.44 V against a VCM of 0.33 V. VCM itself had risen to 0.42 V.
+
+Cause: the IF pins were biased from VCM through 4 kohm each, and VCM comes from a divider with 11 kohm Thevenin resistance. The CMFB's own offset (+23 mV at fast_hot) drove current from the OTA outputs through the filter resistors and the mixer into the IF pins and on into VCM, which raised the CMFB reference and so closed a common-mode loop with a gain near one.
+
+Fix: each IF pin has its own divider to a quarter of VDD, and VCM feeds only gates. The outputs now sit 9 mV (tt) and 25 mV (fast_hot) above VCM.
