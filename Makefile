@@ -1,7 +1,7 @@
 CONFIG := signoff/iceiq.toml
 CORNER ?= tt
 
-.PHONY: all test downconvert bench signoff ron predistort clean
+.PHONY: all test downconvert bench signoff ron predistort plots clean
 
 all: test
 
@@ -19,6 +19,10 @@ ron:
 
 predistort:
 	python3 -m iceiq.predistort
+
+plots:
+	signoff sim $(CONFIG) trim --corner tt
+	python3 -m iceiq.plot_response build/signoff/iceiq.sim.trim/spec/trim/tt doc/filter_response_tt.png
 
 signoff:
 	signoff run $(CONFIG)

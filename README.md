@@ -16,13 +16,31 @@ iceiqdownconverter is a trimmed quadrature IF down-converter IP on IHP SG13G2 (s
 
 Every figure below comes from the transistor-level schematic (no drawn or extracted layout yet), from the bench and corner named, run with `signoff sim signoff/iceiq.toml BENCH --corner CORNER` on the design as committed. Rows that are not met are listed in signoff/pending with their figures.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| function_tt: image rejection after trim | at least 35 dB | 41.35 dB | | | downconvert |
+| irr_trimmed: image rejection after trim | at least 35 dB | 41.35 dB | 41.20 dB | 41.23 dB | downconvert |
+| gain: conversion gain | 6 to 12 dB | 9.24 dB | 8.97 dB | 9.25 dB | downconvert |
+| power at 1.2 V and 27 C | at most 4 mW | 2.37 mW | | | downconvert |
+| noise, input-referred estimate (stretch) | at most 20 nV/rtHz | 45.0 | 43.6 | 53.9 | downconvert, not met |
+| centre_trimmed: centre error after trim | within 4 % | +0.04 % | +1.11 % | +0.36 % | trim |
+| centre_untrimmed: centre error at code 011 | none | +0.04 % | -16.12 % | +20.54 % | trim |
+| irr_mismatch: image rejection, 30 samples | at least 30 dB | 41.15 dB (lowest) | | | mismatch |
+| pm_diff: differential phase margin | at least 55 deg | 76.3 deg | 79.4 deg | 73.9 deg | stability |
+| pm_cm: common-mode phase margin | at least 45 deg | 101.8 deg | 106.2 deg | 97.3 deg | stability |
+| startup: settling after the supply ramp | at most 5 us | 0.29 us | 0.29 us | 0.26 us | startup |
+| model_gain: model less transistors | within 0.5 dB | not built | | | downconvert |
+| centre_held_worst (the project's own row) | within 4 % | 3.29 % | 4.75 % | 5.47 % | trim, not met |
+
+The image rejection of the filter alone is 41.2 dB (mismatch bench) and the LO's quadrature error stays below 0.2 degrees in every run, so the image rejection is the filter's. The divider and drivers draw 0.054 to 0.070 mA from the supply (lo_current_ma), and the in-place GBW of the OTAs lies between 37.6 and 111.5 MHz. Phase margins are the lowest of the four OTAs at codes 000 and 111. The filter's response at each code is drawn in doc/filter_response_tt.png, which `make plots` generates from the trim bench at tt.
+
+![Filter response per trim code at tt](doc/filter_response_tt.png)
 
 Run times of every bench and of the whole CI, the Ron bench of the mixer switch and the trim and drift figures are recorded in doc/runs.md. The review of the plan and the project's own checks are in doc/design_review.rst, and each design failure met so far, with its cause and fix, in doc/failures.md.
 
 ## Use
 
-The main job, the downconvert bench at the typical corner (about 15 minutes):
+The main job, the downconvert bench at the typical corner (about 8 minutes on eight cores):
 
     make downconvert
 

@@ -32,6 +32,8 @@ At a held code the centre moves by +1.5 % from 27 to -40 C and by -2.1 % from 27
 |---|---|---|
 | 1 | code chosen at 27 C and held; equal 6.5 % steps in place of linear 6 % steps | 4.75 % (slow_cold), 5.47 % (fast_hot) |
 
+Three bits leave little room. With code 011 on target at typical there are three steps below it and four above, and fast_hot needs a factor near 0.82 at code 000, so the step cannot shrink below about 6.5 %, and half a step (3.2 %) leaves 0.8 % for drift. An rhigh share of about 10 % in each base branch would cancel the first-order drift, but rhigh spreads by ±25 % over the resistor corners, which widens the range that the codes must cover by about 5 %. That trade is the subject of attempt 2 and has not been simulated yet.
+
 ## Transient accuracy of the downconvert bench
 
 The downconvert bench was run at tt, code 011, with its integration method, relative tolerance and largest step changed as listed, on two earlier states of the design (IF pins biased from VCM through 20 kohm with a 10 nF coupling capacitor, and later through 4 kohm with 100 pF). Wall times are for the two transients run side by side while other simulations shared the eight cores.
@@ -49,4 +51,15 @@ Gear's gain moves by 0.44 dB over two decades of reltol and has not settled, whi
 
 ## Run times
 
-RUN_TIMES
+Wall times of `signoff sim signoff/iceiq.toml BENCH --corner CORNER` on an eight-core machine, measured from the run folders' file times. The downconvert and startup runs shared the cores with each other (eight ngspice processes in all), so a lone run is somewhat faster.
+
+| Bench | Runs | Wall time |
+|---|---|---|
+| downconvert | one per corner; two transients side by side, then .noise | 6.8 to 7.0 min per corner |
+| startup | one per corner; both starts in one deck | 14.1 to 14.5 min per corner |
+| mismatch | 30 samples at tt, spread over the cores by signoff | 1.3 min for all 30 |
+| trim | one per corner | 9 s |
+| stability | one per corner | 12 s |
+| ron | one per corner | 1 s |
+
+CI_TIME
