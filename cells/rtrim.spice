@@ -1,3 +1,9 @@
+* Every segment of the array is rppd with a share of rhigh in series. rppd rises by
+* 170 ppm/K and rhigh falls by 2300 ppm/K, so 12 % of rhigh more than cancels the rppd
+* drift and takes up part of the OTAs', which lowers the centre when hot (trim and drift
+* runs in doc/runs.md).
+.param rhigh_share=0.12
+
 .subckt rtrim a b t2 t1 t0 vdd vss params: r=1k
 * conductance rho^(code-3)/r, t2 raises every branch by rho^4
 .param rho=1.065
@@ -30,37 +36,43 @@
 .param ra1={r1off-rb1-ronw/w1}
 .param rc={rcopy-ronw/wcopy}
 
-* rppd width and length
-* Body 260 ohm/sq on w + 0.012 um plus 35 ohm um at each end. The width keeps the ends near
-* 1 % of each resistor, because they do not follow the sheet corners.
-.param wbase={min(8u, max(0.5u, 7e-3/rbase))}
-.param wc={min(8u, max(0.5u, 7e-3/rc))}
-.param wa0={min(8u, max(0.5u, 7e-3/ra0))}
-.param wb0={min(8u, max(0.5u, 7e-3/rb0))}
-.param wa1={min(8u, max(0.5u, 7e-3/ra1))}
-.param wb1={min(8u, max(0.5u, 7e-3/rb1))}
-
 * base
 * 0.828/r, always on
-xbase a b vss rppd w={wbase} l={(rbase-70e-6/wbase)*(wbase+0.012e-6)/260} b=0
+xbase a b vss rseg r={rbase}
 * 0.237/r, the base scaled by rho^4 - 1
-xcopy a ncopy vss rppd w={wc} l={(rc-70e-6/wc)*(wc+0.012e-6)/260} b=0
+xcopy a ncopy vss rseg r={rc}
 * 1 % of the copy branch
 xs2 ncopy t2 b vss sg13_lv_nmos w={wcopy*1e-6} l=0.13u ng=1 as={wcopy*0.29e-12} ad={wcopy*0.29e-12} ps={2*(wcopy+0.29)*1e-6} pd={2*(wcopy+0.29)*1e-6}
 
 * bit 0
 * 0.058/r with t2 low, rho^4 times that with the tail shorted
-xa0 a m0 vss rppd w={wa0} l={(ra0-70e-6/wa0)*(wa0+0.012e-6)/260} b=0
-xb0 m0 n0 vss rppd w={wb0} l={(rb0-70e-6/wb0)*(wb0+0.012e-6)/260} b=0
+xa0 a m0 vss rseg r={ra0}
+xb0 m0 n0 vss rseg r={rb0}
 * 1 % of the bit branch
 xs20 m0 t2 n0 vss sg13_lv_nmos w={w0*1e-6} l=0.13u ng=1 as={w0*0.29e-12} ad={w0*0.29e-12} ps={2*(w0+0.29)*1e-6} pd={2*(w0+0.29)*1e-6}
 xs0 n0 t0 b vss sg13_lv_nmos w={w0*1e-6} l=0.13u ng=1 as={w0*0.29e-12} ad={w0*0.29e-12} ps={2*(w0+0.29)*1e-6} pd={2*(w0+0.29)*1e-6}
 
 * bit 1
 * 0.115/r with t2 low, rho^4 times that with the tail shorted
-xa1 a m1 vss rppd w={wa1} l={(ra1-70e-6/wa1)*(wa1+0.012e-6)/260} b=0
-xb1 m1 n1 vss rppd w={wb1} l={(rb1-70e-6/wb1)*(wb1+0.012e-6)/260} b=0
+xa1 a m1 vss rseg r={ra1}
+xb1 m1 n1 vss rseg r={rb1}
 * 1 % of the bit branch
 xs21 m1 t2 n1 vss sg13_lv_nmos w={w1*1e-6} l=0.13u ng=1 as={w1*0.29e-12} ad={w1*0.29e-12} ps={2*(w1+0.29)*1e-6} pd={2*(w1+0.29)*1e-6}
 xs1 n1 t1 b vss sg13_lv_nmos w={w1*1e-6} l=0.13u ng=1 as={w1*0.29e-12} ad={w1*0.29e-12} ps={2*(w1+0.29)*1e-6} pd={2*(w1+0.29)*1e-6}
 .ends rtrim
+
+.subckt rseg a b vss params: r=1k
+* rppd and rhigh in series, rhigh_share of r in rhigh
+.param rh={rhigh_share*r}
+.param rp={r-rh}
+* rppd: 260 ohm/sq on w + 0.012 um plus 70 ohm um of ends. The width keeps the ends near
+* 1 % of the part, because they do not follow the sheet corners.
+.param wp={min(8u, max(0.5u, 7e-3/rp))}
+.param lp={(rp-70e-6/wp)*(wp+0.012e-6)/260}
+* rhigh: 1360 ohm/sq on w - 0.08 um plus 160 ohm um of ends. The width keeps the length
+* near 1.5 um, above the 0.96 um minimum, for the short ones.
+.param wh={min(20u, max(0.5u, 2.2e-3/rh))}
+.param lh={(rh-160e-6/wh)*(wh-0.08e-6)/1360}
+xp a m vss rppd w={wp} l={lp} b=0 $ the rest of the segment
+xh m b vss rhigh w={wh} l={lh} b=0 $ rhigh_share of the segment, for its negative temperature coefficient
+.ends rseg

@@ -21,7 +21,7 @@ The plan was reviewed before design work began, by hand calculation and reading 
      - The divider has an exact symmetric solution with both latches at mid-rail, which ngspice, having no noise, may never leave. All switches then sit half on and every figure is garbage.
      - serious
      - A small deliberate asymmetry in one latch sets the power-up state, and its quadrature cost is counted. Every transient bench checks that the LO toggles in quadrature through its window and fails the run otherwise.
-     - ``iceiq.lo.quadrature_error`` in the downconvert, mismatch and startup benches; ``tests/test_lo.py`` (stuck and in-phase LO fail); startup bench from all-zero nodes.
+     - ``iceiq.lo.quadrature_error`` in the downconvert, mismatch and startup benches; ``tests/test_lo.py`` (stuck and in-phase LO fail); startup bench from all-zero nodes. One keeper of the divider is 25 % wider than its twin, and its cost is inside the measured quadrature error: +0.037 deg in the downconvert bench at tt and at most 0.17 deg over the 30 mismatch samples.
    * - R3
      - The PMOS-input OTAs have a second stable state with every output at VDD, virtual grounds near 0.83 V and input pairs off. A CMFB acting on the first-stage loads cannot leave it at slow_cold.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work began, by hand calculation and reading 
      - Filter values ignored the OTA's excess phase. At 50 MHz in-place GBW the conversion gain reaches 12.2 dB and fails the gain row.
      - minor
      - R_d and R_x are predistorted for the in-place GBW, which must be at least 65 MHz at every corner.
-     - ``make predistort`` (``iceiq.predistort``) fits the in-place poles at code 011, tt; the stability bench prints each OTA's in-place GBW; gain row at every corner. The 65 MHz floor is not met: section 1 reaches 55 MHz at fast_hot, and section 2 was given 38 MHz to hold its phase margin (doc/failures.md). Section 2's GBW varies by only 2 % over the corners, so its predistortion holds, and the gain row judges the result.
+     - ``make predistort`` (``iceiq.predistort``) fits the in-place poles at code 011, tt; the stability bench prints each OTA's in-place GBW; gain row at every corner. The 65 MHz floor is not met: section 1 falls below it at code 111 (64 MHz at tt, 54 MHz at fast_hot) and section 2 was given 38 MHz to hold its phase margin (doc/failures.md). Section 2's GBW varies by at most 3 % over the corners at a given code, so its predistortion holds, and the gain row judges the result.
    * - R8
      - The trim residue at fast_hot leaves almost nothing for peak finding, and a sweep of 100 points a decade errs by up to 1.15 %.
      - minor
@@ -60,5 +60,5 @@ The plan was reviewed before design work began, by hand calculation and reading 
    * - S1
      - Every bench trimmed again at its own temperature, although a production part keeps one code. A part 17.6 % high at 27 C takes code 001 (+3.5 %). At -40 C rppd falls by 1.1 % and the centre error reaches +4.7 %, so the 4 % row fails. With linear steps the worst residue (3.7 %) left no room for that drift.
      - serious
-     - Every bench chooses the code at 27 C with the corner's process, resistor and capacitor models, then holds it at the corner's temperature. The codes follow equal ratios of 6.5 %, so the worst residue at 27 C is half a step everywhere in the range.
-     - Trim, downconvert and mismatch benches (``iceiq.bench.filter_ac.production_trim``). The project's row centre_held_worst takes the trim bench's sweeps at 27 C and at the corner temperature and finds the worst held error of a part anywhere in the trim range. It is not met (4.75 % at slow_cold, 5.47 % at fast_hot), because the centre drifts by +1.5 % from 27 to -40 C and by -2.1 % from 27 to 85 C at a held code, more than the 0.8 % that 6.5 % steps leave. It stands in signoff/pending.
+     - Every bench chooses the code at 27 C with the corner's process, resistor and capacitor models, then holds it at the corner's temperature. The codes follow ratios of about 6.5 %, so the worst residue at 27 C is about half a step everywhere in the range. Every array segment carries 12 % of its value in rhigh, whose negative temperature coefficient cancels the rppd drift and part of the OTAs'.
+     - Trim, downconvert and mismatch benches (``iceiq.bench.filter_ac.production_trim``). The project's row centre_held_worst takes the trim bench's sweeps at 27 C and at the corner temperature and finds the worst held error of a part anywhere in the trim range. It is not met (4.13 % at slow_cold, 4.20 % at fast_hot), because the centre still drifts by -0.7 to -0.9 % from 27 to -40 C and by -0.7 to -1.2 % from 27 to 85 C at a held code, more than the 0.7 % that 6.5 % steps leave; most of that drift comes from the OTAs. It stands in signoff/pending with two of three attempts recorded in doc/runs.md.

@@ -12,6 +12,17 @@ iceiqdownconverter is a trimmed quadrature IF down-converter IP on IHP SG13G2 (s
  IREF 20 uA ─► bias_tree ─► OTA bias, VCM 0.30 V
 ```
 
+## Ports of iq_downconverter
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK_P, CLK_N | input | 143 MHz complementary full-swing clock |
+| IF_P, IF_N | input | IF input, AC-coupled; biased inside at a quarter of VDD through 4 kohm per pin, so a coupling capacitor of up to 100 pF settles within the start-up time |
+| IREF | input | 20 uA sunk into a diode-connected NMOS |
+| TRIM2, TRIM1, TRIM0 | input | static CMOS trim code; 011 puts the centre on 1.625 MHz at the typical corner, and each code step scales every filter conductance by 6.5 % |
+| OUT_IP, OUT_IN, OUT_QP, OUT_QN | output | differential low-IF I and Q at the common mode VCM (a quarter of VDD), for a sampling load of 1 pF |
+
 ## Results
 
 Every figure below comes from the transistor-level schematic (no drawn or extracted layout yet), from the bench and corner named, run with `signoff sim signoff/iceiq.toml BENCH --corner CORNER` on the design as committed. Rows that are not met are listed in signoff/pending with their figures.
@@ -19,22 +30,24 @@ Every figure below comes from the transistor-level schematic (no drawn or extrac
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | function_tt: image rejection after trim | at least 35 dB | 41.35 dB | | | downconvert |
-| irr_trimmed: image rejection after trim | at least 35 dB | 41.35 dB | 41.20 dB | 41.23 dB | downconvert |
-| gain: conversion gain | 6 to 12 dB | 9.24 dB | 8.97 dB | 9.25 dB | downconvert |
+| irr_trimmed: image rejection after trim | at least 35 dB | 41.35 dB | 41.46 dB | 40.99 dB | downconvert |
+| gain: conversion gain | 6 to 12 dB | 9.25 dB | 8.93 dB | 9.27 dB | downconvert |
 | power at 1.2 V and 27 C | at most 4 mW | 2.37 mW | | | downconvert |
-| noise, input-referred estimate (stretch) | at most 20 nV/rtHz | 45.0 | 43.6 | 53.9 | downconvert, not met |
-| centre_trimmed: centre error after trim | within 4 % | +0.04 % | +1.11 % | +0.36 % | trim |
-| centre_untrimmed: centre error at code 011 | none | +0.04 % | -16.12 % | +20.54 % | trim |
-| irr_mismatch: image rejection, 30 samples | at least 30 dB | 41.15 dB (lowest) | | | mismatch |
-| pm_diff: differential phase margin | at least 55 deg | 76.3 deg | 79.4 deg | 73.9 deg | stability |
-| pm_cm: common-mode phase margin | at least 45 deg | 101.8 deg | 106.2 deg | 97.3 deg | stability |
+| noise, input-referred estimate (stretch) | at most 20 nV/rtHz | 45.0 | 42.2 | 55.6 | downconvert, not met |
+| centre_trimmed: centre error after trim | within 4 % | +0.04 % | -2.46 % | +3.53 % | trim |
+| centre_untrimmed: centre error at code 011 | none | +0.04 % | -19.11 % | +24.32 % | trim |
+| irr_mismatch: image rejection, 30 samples | at least 30 dB | 41.11 dB (lowest) | | | mismatch |
+| pm_diff: differential phase margin | at least 55 deg | 76.3 deg | 79.3 deg | 74.1 deg | stability |
+| pm_cm: common-mode phase margin | at least 45 deg | 101.8 deg | 106.0 deg | 97.5 deg | stability |
 | startup: settling after the supply ramp | at most 5 us | 0.29 us | 0.29 us | 0.26 us | startup |
 | model_gain: model less transistors | within 0.5 dB | not built | | | downconvert |
-| centre_held_worst (the project's own row) | within 4 % | 3.29 % | 4.75 % | 5.47 % | trim, not met |
+| centre_held_worst (the project's own row) | within 4 % | 3.29 % | 4.13 % | 4.20 % | trim, not met |
 
-The image rejection of the filter alone is 41.2 dB (mismatch bench) and the LO's quadrature error stays below 0.2 degrees in every run, so the image rejection is the filter's. The divider and drivers draw 0.054 to 0.070 mA from the supply (lo_current_ma), and the in-place GBW of the OTAs lies between 37.6 and 111.5 MHz. Phase margins are the lowest of the four OTAs at codes 000 and 111. The filter's response at each code is drawn in doc/filter_response_tt.png, which `make plots` generates from the trim bench at tt.
+The image rejection of the filter alone is 41.1 to 41.5 dB over the 30 mismatch samples and the LO's quadrature error stays below 0.2 degrees in every run, so the image rejection is the filter's. The divider and drivers draw 0.054 to 0.070 mA from the supply (lo_current_ma), and the in-place GBW of the OTAs lies between 37.5 and 114.8 MHz. Phase margins are the lowest of the four OTAs at codes 000 and 111. The filter's response at each code is drawn in doc/filter_response_tt.png, which `make plots` generates from the trim bench at tt.
 
 ![Filter response per trim code at tt](doc/filter_response_tt.png)
+
+Every filter resistor is a trim array whose segments are rppd with 12 % of their value in rhigh in series, which cancels the resistors' own temperature drift at a held code and part of the OTAs' (doc/runs.md, Trim and temperature drift). The wider resistor spread that rhigh brings leaves a part at the fast corner +4.24 % off at 27 C at code 000 (trim bench at fast_hot, schematic), which no row of the specification judges; it is listed with the row centre_held_worst in signoff/pending.
 
 Run times of every bench and of the whole CI, the Ron bench of the mixer switch and the trim and drift figures are recorded in doc/runs.md. The review of the plan and the project's own checks are in doc/design_review.rst, and each design failure met so far, with its cause and fix, in doc/failures.md.
 

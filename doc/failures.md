@@ -41,3 +41,11 @@ The startup bench at fast_hot ended with every filter output at 0.44 V against a
 Cause: the IF pins were biased from VCM through 4 kohm each, and VCM comes from a divider with 11 kohm Thevenin resistance. The CMFB's own offset (+23 mV at fast_hot) drove current from the OTA outputs through the filter resistors and the mixer into the IF pins and on into VCM, which raised the CMFB reference and so closed a common-mode loop with a gain near one.
 
 Fix: each IF pin has its own divider to a quarter of VDD, and VCM feeds only gates. The outputs now sit 9 mV (tt) and 25 mV (fast_hot) above VCM.
+
+## Centre drifts off a held trim code
+
+With the code chosen at 27 C and held, the trim bench's worst held error was 4.75 % at slow_cold and 5.47 % at fast_hot, against 4 %.
+
+Cause: the centre moved by +1.4 to +1.5 % from 27 to -40 C and by -2.0 to -2.5 % from 27 to 85 C at a held code. The rppd temperature coefficient explains about 1 % of that each way; the rest comes from the OTAs, whose in-place loop gain at the centre frequency falls by about 30 % from 27 to 85 C.
+
+Fix, partial: every array segment is rppd with 12 % of its value in rhigh in series, which brings the drift to -0.7 to -0.9 % (cold) and -0.7 to -1.2 % (hot) and the worst held error to 4.13 % and 4.20 %. The row is still not met, and the wider spread of rhigh leaves the fast_hot part +4.24 % off at 27 C at code 000. The OTAs' share remains to be removed.

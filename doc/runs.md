@@ -18,21 +18,33 @@ The product is lowest at 0.13 um, so the quads use 0.13 um switches, 24 um wide 
 
 ## Trim and temperature drift
 
-`signoff sim signoff/iceiq.toml trim --corner CORNER` chooses the code from the eight sweeps at 27 C with the corner's process, resistor and capacitor models, and then sweeps again at the corner's temperature with the code held.
+`signoff sim signoff/iceiq.toml trim --corner CORNER` chooses the code from the eight sweeps at 27 C with the corner's process, resistor and capacitor models and supply, and then sweeps again at the corner's temperature with the code held. The figures below are from the schematic, with every array segment rppd plus a 12 % share of rhigh (attempt 2 below).
 
 | Corner | Code | Error at 27 C | Error at the corner (centre_trimmed) | Error at code 011 (centre_untrimmed) | Worst held error (centre_held_worst) |
 |---|---|---|---|---|---|
 | tt, 27 C | 011 | +0.04 % | +0.04 % | +0.04 % | 3.29 % |
-| slow_cold, -40 C | 110 | -0.38 % | +1.11 % | -16.12 % | 4.75 % |
-| fast_hot, 85 C | 000 | +2.44 % | +0.36 % | +20.54 % | 5.47 % |
+| slow_cold, -40 C | 110 | -1.75 % | -2.46 % | -19.11 % | 4.13 % |
+| fast_hot, 85 C | 000 | +4.24 % | +3.53 % | +24.32 % | 4.20 % |
 
-At a held code the centre moves by +1.5 % from 27 to -40 C and by -2.1 % from 27 to 85 C. That is of the sign and about the size of the rppd temperature coefficient in the kit's model (170 ppm/K, 1.1 % over 67 K), so the next attempt puts a small share of rhigh (-2300 ppm/K) in series with each branch. A part that sits half a 6.5 % step from target at 27 C therefore ends up to 4.75 % (slow_cold) or 5.47 % (fast_hot) off, which is the figure of the row centre_held_worst. The rows centre_trimmed at the three corners are met only because those three parts sit closer to a code.
+The worst held error is that of a part anywhere in the trim range: a part halfway between two codes sits up to 3.3 % off at 27 C, because the steps between neighbouring codes run from 5.9 to 6.8 % (a parallel array is linear in its two low bits, and only the top bit scales every branch), and the drift at its held code comes on top. The fast_hot part itself lies beyond the lowest code at 27 C: code 000 leaves it +4.24 % off there, which no row judges, and +3.53 % at 85 C.
+
+Drift of the centre at a held code, from 27 C to the corner temperature, per code 000 to 111:
+
+| Array segments | slow_cold, 27 to -40 C | fast_hot, 27 to 85 C |
+|---|---|---|
+| rppd only (attempt 1) | +1.36 to +1.53 % | -2.03 to -2.53 % |
+| rppd with 6 % rhigh | +0.22 to +0.40 % | -1.36 to -1.89 % |
+| rppd with 9 % rhigh | -0.15 to -0.34 % | -1.03 to -1.57 % |
+| rppd with 12 % rhigh (attempt 2) | -0.70 to -0.89 % | -0.68 to -1.24 % |
 
 | Attempt | Change | Worst held error |
 |---|---|---|
 | 1 | code chosen at 27 C and held; equal 6.5 % steps in place of linear 6 % steps | 4.75 % (slow_cold), 5.47 % (fast_hot) |
+| 2 | every array segment split into rppd (+170 ppm/K) and rhigh (-2300 ppm/K) in series; shares of 6, 9 and 12 % run | 6 %: 3.59 %, 4.84 %; 9 %: 3.60 %, 4.52 %; 12 %: 4.13 %, 4.20 % (slow_cold, fast_hot) |
 
-Three bits leave little room. With code 011 on target at typical there are three steps below it and four above, and fast_hot needs a factor near 0.82 at code 000, so the step cannot shrink below about 6.5 %, and half a step (3.2 %) leaves 0.8 % for drift. An rhigh share of about 10 % in each base branch would cancel the first-order drift, but rhigh spreads by ±25 % over the resistor corners, which widens the range that the codes must cover by about 5 %. That trade is the subject of attempt 2 and has not been simulated yet.
+Three bits leave little room. With code 011 on target at typical there are three steps below it and four above, and the fast corner needs a factor near 0.8 at code 000, so the step cannot shrink below about 6.5 %, and half a step leaves about 0.7 % for drift. By hand from the kit model's coefficients (170 ppm/K and 0.4 ppm/K2 for the body, -950 ppm/K for the ends), rppd alone moves the centre by about +0.9 % (to -40 C) and -1.1 % (to 85 C); the OTAs add the rest.
+
+The OTAs' share was found with scratch copies of the trim bench's deck at the fast_hot models (not a bench of the project, and not kept), in which the kit models' trise parameter held chosen devices at 27 C while the rest ran at 85 C. With every array resistor and switch held at 27 C, the centre still fell by 1.04 % (code 000) to 1.58 % (code 111); holding the OTA cores' transistors at 27 C as well left 0.01 %. The in-place loop gain of a section-1 OTA at 1.7 MHz (code 000, stability deck at the fast_hot models) falls from 13.8 at 27 C to 9.6 at 85 C, and its DC loop gain from 2104 to 838. Halving section 2's Miller capacitor reduced that OTA share only to 0.87 %, halving section 1's left it unchanged, and a 1.5 times larger reference current raised it to 1.26 %. That share is larger when hot than when cold, and larger at high codes, so no single rhigh share cancels it at both ends: 12 % gives the lowest worst held error and is kept, at the cost of a wider spread (rhigh moves by -25 to +25 % over the resistor corners against -10 to +10 % for rppd), which puts the fast_hot part beyond code 000 at 27 C. Attempt 3 is the OTA's first stage, whose loop gain at the centre frequency sets that share; it has not been designed yet.
 
 ## Transient accuracy of the downconvert bench
 
