@@ -74,4 +74,4 @@ Wall times of `signoff sim signoff/iceiq.toml BENCH --corner CORNER` on an eight
 | stability | one per corner | 12 s |
 | ron | one per corner | 1 s |
 
-CI_TIME
+The whole of `.ci/run`, on a clean clone of the design as committed and with an empty HOME, took 20 minutes of wall time on the same eight-core machine (1098 s from the tests to the end of the sign-off, of which the spec check took 1096 s, plus the Python package installation). Its verdict was SIGNOFF OPEN, with every failed item on the pending list.
