@@ -15,17 +15,17 @@ def main():
         run = Run.from_environment()
         trimmed = production_trim(run)
         sweeps = code_sweeps(run, run.header, "corner")
-        held = error_pct(centre_frequency(*sweeps[trimmed.code]))
-        untrimmed = error_pct(centre_frequency(*sweeps[DEFAULT_CODE]))
         use_centres = {code: centre_frequency(*sweep) for code, sweep in sweeps.items()}
+        held = error_pct(use_centres[trimmed.code])
+        untrimmed = error_pct(use_centres[DEFAULT_CODE])
         worst = worst_held_error_pct(trimmed.centres, use_centres)
     except MeasurementError as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
 
     print(f"code {trimmed.code:03b} chosen at 27 C, residue there {trimmed.error_pct:+.2f} %")
-    for code in sorted(sweeps):
-        print(f"  code {code:03b}: centre {centre_frequency(*sweeps[code]) / 1e6:.4f} MHz "
+    for code in sorted(use_centres):
+        print(f"  code {code:03b}: centre {use_centres[code] / 1e6:.4f} MHz "
               f"at {run.temp:g} C")
     print(f"centre_error_pct = {held:.3f}")
     print(f"centre_untrimmed_pct = {untrimmed:.3f}")
