@@ -67,3 +67,32 @@ def quadrature_error(time, lo_i, lo_q, start, stop, threshold, frequency=LO_HZ):
     if abs(error) > PHASE_TOLERANCE_DEG:
         raise MeasurementError(f"LO Q leads I by {lead:.1f} deg, not 90")
     return error
+
+
+def duty_error(time, value, threshold, start, stop, frequency=LO_HZ):
+    """Mean high time as a share of the period, less 50 %, in percent."""
+    rising, falling = crossings(np.asarray(time, dtype=float), np.asarray(value, dtype=float),
+                                threshold)
+    highs = []
+    for moment in rising[(rising >= start) & (rising <= stop)]:
+        later = falling[falling > moment]
+        if later.size and later[0] <= stop:
+            highs.append(later[0] - moment)
+    if not highs:
+        raise MeasurementError("no whole LO pulse inside the window")
+    return float(np.mean(highs)) * frequency * 100.0 - 50.0
+
+
+def differential_quadrature(time, lo_i, lo_ib, lo_q, lo_qb, start, stop, frequency=LO_HZ):
+    """Quadrature error and duty errors of LO_I - LO_IB against LO_Q - LO_QB.
+
+    A double-balanced quad switches on the difference of its two gates, so a skew of a
+    complementary phase shows here and not in the single-ended pulse centres."""
+    arrays = [np.asarray(wave, dtype=float) for wave in (lo_i, lo_ib, lo_q, lo_qb)]
+    if any(wave.shape != arrays[0].shape for wave in arrays):
+        raise MeasurementError("LO waveforms differ in length")
+    pair_i = arrays[0] - arrays[1]
+    pair_q = arrays[2] - arrays[3]
+    error = quadrature_error(time, pair_i, pair_q, start, stop, 0.0, frequency)
+    return (error, duty_error(time, pair_i, 0.0, start, stop, frequency),
+            duty_error(time, pair_q, 0.0, start, stop, frequency))
