@@ -1,4 +1,4 @@
-.param cc_section1=0.49p rz_section1=2.5k cc_section2=2p rz_section2=500
+.param cc_section1=0.49p rz_section1=1.2k cc_section2=1.2p rz_section2=1k
 
 .subckt cb_filter iip iin qip qin oip oin oqp oqn t2 t1 t0 ib1 ib2 ib3 ib4 vcm vdd vss
 xnetwork iip iin qip qin oip oin oqp oqn t2 t1 t0 s1ivp s1ivn s1ip s1in s1qvp s1qvn s1qp s1qn s2ivp s2ivn s2qvp s2qvn vdd vss cb_network
@@ -9,15 +9,15 @@ xota1q s1qvp s1qvn s1qp s1qn vcm ib2 vdd vss ota cc={cc_section1} rz={rz_section
 
 * section 2
 * Its loop gain, with the larger feedback factor of its resistors, crosses higher, so it
-* needs twice the Miller capacitance for phase margin.
+* needs more Miller capacitance and a larger nulling resistor for phase margin.
 xota2i s2ivp s2ivn oip oin vcm ib3 vdd vss ota cc={cc_section2} rz={rz_section2}
 xota2q s2qvp s2qvn oqp oqn vcm ib4 vdd vss ota cc={cc_section2} rz={rz_section2}
 .ends cb_filter
 
 .subckt cb_network iip iin qip qin oip oin oqp oqn t2 t1 t0 s1ivp s1ivn s1ip s1in s1qvp s1qvn s1qp s1qn s2ivp s2ivn s2qvp s2qvn vdd vss
 * resistor values at code 011, damping and cross-coupling predistorted for the ota excess phase
-.param rin1=1.5k rd1=7.49k rx1=1.061k
-.param rin2=23k rd2=28.2k rx2=5.443k
+.param rin1=1.5k rd1=8.232k rx1=1.067k
+.param rin2=23k rd2=33.25k rx2=5.558k
 
 * section 1, pole -a + j w1
 * 80 pF: section 1 integrating cap

@@ -21,14 +21,4 @@ xbiasdp ifp vss vss rppd w=0.5u l=10.4u b=0
 xbiasun ifn vdd vss rppd w=0.5u l=31.4u b=0
 xbiasdn ifn vss vss rppd w=0.5u l=10.4u b=0
 
-* wire load estimates
-xwirei lo_i vss cparasitic c=40f
-xwireib lo_ib vss cparasitic c=40f
-xwireq lo_q vss cparasitic c=40f
-xwireqb lo_qb vss cparasitic c=40f
-xwireifp ifp vss cparasitic c=30f
-xwireifn ifn vss cparasitic c=30f
-xwireclkp clkp vss cparasitic c=20f
-xwireclkn clkn vss cparasitic c=20f
-
 .ends iq_core

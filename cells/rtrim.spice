@@ -1,8 +1,8 @@
 * Every segment of the array is rppd with a share of rhigh in series. rppd rises by
-* 170 ppm/K and rhigh falls by 2300 ppm/K, so 12 % of rhigh more than cancels the rppd
-* drift and takes up part of the OTAs', which lowers the centre when hot (trim and drift
-* runs in doc/runs.md).
-.param rhigh_share=0.12
+* 170 ppm/K and rhigh falls by 2300 ppm/K, so 9.8 % of rhigh cancels the rppd drift and
+* part of the OTAs', which lowers the centre when hot. A larger share trades cold error
+* for hot error, because the curvature of rhigh is larger cold.
+.param rhigh_share=0.098
 
 .subckt rtrim a b t2 t1 t0 vdd vss params: r=1k
 * conductance rho^(code-3)/r, t2 raises every branch by rho^4
@@ -10,15 +10,17 @@
 .param span={rho*rho*rho*rho}
 
 * branch resistances
-* A parallel array cannot follow a power law in t1/t0, so the bow of the four codes is
-* split between the ends and the middle, and the sum is scaled to put code 011 on r.
-.param bow={(rho-1)*(rho-1)*(rho+1)}
-.param scale={1/(rho*rho*rho-bow/4)}
-.param rbase={r/(scale*(1-bow/4))}
+* A parallel array is linear in t1/t0 and cannot follow a power law there. Code 000 sits
+* at rho^-3 and code 011 on r, and the bits give equal steps from 000 to 010, which keeps
+* the largest step low and leaves the step from 010 to 011 smaller.
+.param base={1/(rho*rho*rho)}
+.param frac0={base*(sqrt(4*rho*rho*rho+5)-3)/2}
+.param frac1={1-base-frac0}
+.param rbase={r/base}
 .param rcopy={rbase/(span-1)}
-.param r0off={r/(scale*(rho-1+bow/2))}
+.param r0off={r/frac0}
 .param r0on={r0off/span}
-.param r1off={r/(scale*(rho*rho-1+bow/2))}
+.param r1off={r/frac1}
 .param r1on={r1off/span}
 
 * switch width in um for 1 % of its branch at tt
@@ -45,7 +47,7 @@ xcopy a ncopy vss rseg r={rc}
 xs2 ncopy t2 b vss sg13_lv_nmos w={wcopy*1e-6} l=0.13u ng=1 as={wcopy*0.29e-12} ad={wcopy*0.29e-12} ps={2*(wcopy+0.29)*1e-6} pd={2*(wcopy+0.29)*1e-6}
 
 * bit 0
-* 0.058/r with t2 low, rho^4 times that with the tail shorted
+* 0.056/r with t2 low, rho^4 times that with the tail shorted
 xa0 a m0 vss rseg r={ra0}
 xb0 m0 n0 vss rseg r={rb0}
 * 1 % of the bit branch
@@ -53,7 +55,7 @@ xs20 m0 t2 n0 vss sg13_lv_nmos w={w0*1e-6} l=0.13u ng=1 as={w0*0.29e-12} ad={w0*
 xs0 n0 t0 b vss sg13_lv_nmos w={w0*1e-6} l=0.13u ng=1 as={w0*0.29e-12} ad={w0*0.29e-12} ps={2*(w0+0.29)*1e-6} pd={2*(w0+0.29)*1e-6}
 
 * bit 1
-* 0.115/r with t2 low, rho^4 times that with the tail shorted
+* 0.116/r with t2 low, rho^4 times that with the tail shorted
 xa1 a m1 vss rseg r={ra1}
 xb1 m1 n1 vss rseg r={rb1}
 * 1 % of the bit branch

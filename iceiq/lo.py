@@ -62,9 +62,12 @@ def quadrature_error(time, lo_i, lo_q, start, stop, threshold, frequency=LO_HZ):
             leads.append(((moment - before[-1]) % period) / period * 360.0)
     if not leads:
         raise MeasurementError("no LO cycle with both phases inside the window")
-    lead = float(np.mean(leads))
+    # circular mean, because an in-phase LO gives leads near both 0 and 360 deg
+    phasors = np.exp(1j * np.radians(leads))
+    lead = float(np.degrees(np.angle(np.mean(phasors)))) % 360.0
     error = lead - 90.0
-    if abs(error) > PHASE_TOLERANCE_DEG:
+    spread = np.degrees(np.abs(np.angle(phasors * np.exp(-1j * np.radians(lead)))))
+    if abs(error) > PHASE_TOLERANCE_DEG or spread.max() > PHASE_TOLERANCE_DEG:
         raise MeasurementError(f"LO Q leads I by {lead:.1f} deg, not 90")
     return error
 

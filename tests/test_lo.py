@@ -64,3 +64,10 @@ def test_unequal_lengths_fail():
     with pytest.raises(MeasurementError):
         differential_quadrature(TIME, square(0), square(180)[:-1], square(90), square(270),
                                 5 * PERIOD, 55 * PERIOD)
+
+
+def test_in_phase_lo_with_jitter_fails():
+    # Q a hair early on some cycles and late on others: leads near 0 and near 360 deg
+    jitter = 0.4 * np.sign(np.sin(2 * np.pi * TIME * LO_HZ / 3.1))
+    with pytest.raises(MeasurementError):
+        quadrature_error(TIME, square(0), square(jitter), 5 * PERIOD, 55 * PERIOD, 0.6)

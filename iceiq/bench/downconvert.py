@@ -9,7 +9,7 @@ import numpy as np
 
 from .. import (CLOCK_HZ, IMAGE_HZ, SAMPLE_HZ, WANTED_HZ, WINDOW_SAMPLES, WINDOW_S,
                 MeasurementError)
-from ..lo import quadrature_error
+from ..lo import differential_quadrature
 from ..ngspice import Run
 from ..spectrum import bin_pair, conversion_gain_db, image_rejection_db, tone_amplitude
 from ..table import read_table
@@ -18,7 +18,7 @@ from .filter_ac import production_trim
 SETTLE_S = 5.0e-6
 TAIL_S = 0.3e-6
 SOURCE_PEAK = 10e-3
-LO_NODES = ("xdut.xcore.lo_i", "xdut.xcore.lo_q")
+LO_NODES = ("xdut.xcore.lo_i", "xdut.xcore.lo_ib", "xdut.xcore.lo_q", "xdut.xcore.lo_qb")
 SETTLED_DB = 0.1
 CLOCK_PERIOD = 1 / CLOCK_HZ
 SAMPLE_PERIOD = 1 / SAMPLE_HZ
@@ -101,13 +101,13 @@ run
 wrdata {label}.txt v(if_p) v(if_n) v(hold_ip) v(hold_in) v(hold_qp) v(hold_qn) {nodes} i(vdd)
 .endc
 """
-    run.simulate(label, body, parents=("iq_downconverter", "iq_core", "cb_filter"))
+    run.simulate(label, body, parents=("iq_downconverter", "cb_filter"))
     return read_wave(run.folder / f"{label}.txt")
 
 
 def read_wave(path):
     columns = ("time", "if_p", "if_n", "hold_ip", "hold_in", "hold_qp", "hold_qn",
-               "lo_i", "lo_q", "supply")
+               "lo_i", "lo_ib", "lo_q", "lo_qb", "supply")
     return {name: values.real for name, values in read_table(path, columns).items()}
 
 
@@ -122,8 +122,9 @@ def pin_amplitude(wave, frequency, start):
     return tone_amplitude(wave["time"], wave["if_p"] - wave["if_n"], frequency, start, start + WINDOW_S)
 
 
-def check_lo(wave, vdd, start):
-    return quadrature_error(wave["time"], wave["lo_i"], wave["lo_q"], start, start + WINDOW_S, vdd / 2)
+def check_lo(wave, start):
+    return differential_quadrature(wave["time"], wave["lo_i"], wave["lo_ib"], wave["lo_q"],
+                                   wave["lo_qb"], start, start + WINDOW_S)
 
 
 def noise_density(run, code):
@@ -138,7 +139,7 @@ let density = onoise_spectrum
 echo "output noise density $&density V/rtHz"
 .endc
 """
-    log = run.simulate("noise", body, parents=("iq_downconverter", "iq_core", "cb_filter"))
+    log = run.simulate("noise", body, parents=("iq_downconverter", "cb_filter"))
     for line in log.splitlines():
         if line.startswith("output noise density"):
             value = float(line.split()[3])
@@ -148,14 +149,15 @@ echo "output noise density $&density V/rtHz"
     raise MeasurementError("noise run printed no density")
 
 
-def tone_figures(waves, vdd):
+def tone_figures(waves):
     """Gain, image rejection and supply currents from the wanted and image transients."""
     early = SETTLE_S - WINDOW_S / 2
     results = {}
     for label, frequency in (("wanted", WANTED_HZ), ("image", IMAGE_HZ)):
         wave = waves[label]
-        error = check_lo(wave, vdd, SETTLE_S)
-        print(f"{label} run: LO in quadrature through the window, error {error:+.3f} deg")
+        error, duty_i, duty_q = check_lo(wave, SETTLE_S)
+        print(f"{label} run: LO in quadrature through the window, error {error:+.3f} deg, "
+              f"duty error {duty_i:+.3f} % (I pair) and {duty_q:+.3f} % (Q pair)")
         results[label] = dict(amplitude=pin_amplitude(wave, frequency, SETTLE_S),
                               bins=window_bins(wave, SETTLE_S),
                               early_amplitude=pin_amplitude(wave, frequency, early),
@@ -195,7 +197,7 @@ def main():
             jobs = {label: pool.submit(transient, run, trimmed.code, frequency, label)
                     for label, frequency in tones.items()}
             waves = {label: job.result() for label, job in jobs.items()}
-        result = tone_figures(waves, run.vdd)
+        result = tone_figures(waves)
 
         density = noise_density(run, trimmed.code)
         input_noise = density / result["wanted_gain"]

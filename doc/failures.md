@@ -49,3 +49,17 @@ With the code chosen at 27 C and held, the trim bench's worst held error was 4.7
 Cause: the centre moved by +1.4 to +1.5 % from 27 to -40 C and by -2.0 to -2.5 % from 27 to 85 C at a held code. The rppd temperature coefficient explains about 1 % of that each way; the rest comes from the OTAs, whose in-place loop gain at the centre frequency falls by about 30 % from 27 to 85 C.
 
 Fix, partial: every array segment is rppd with 12 % of its value in rhigh in series, which brings the drift to -0.7 to -0.9 % (cold) and -0.7 to -1.2 % (hot) and the worst held error to 4.13 % and 4.20 %. The row is still not met, and the wider spread of rhigh leaves the fast_hot part +4.24 % off at 27 C at code 000. The OTAs' share remains to be removed.
+
+## Layout rule errors in the first drawn core
+
+The first runs of the kit's DRC deck on the drawn core found four kinds of error. The rppd placement offset had the wrong sign, so the ends of the left and right bias resistors met at the centre line (pSD.b, EXTB.b). On the 0.24 um keepers the PCell widens the active area to 0.3 um under the contacts and stops its Metal1 20 nm inside, so the script's Metal1 extensions, drawn from the active edge, left a gap (M1.b, M1.d). The Metal1 of the dummy gate contacts started below the contact (Cnt.h), and the ntap Metal1, 0.94 um tall, stood out of the 0.7 um supply rail beside a PMOS supply stripe (M1.b).
+
+Fix: the offset sign was corrected, the extensions start inside the PCell's stripe, the dummy contact Metal1 covers the contact, and the supply rail is 1.0 um tall.
+
+## Extracted quadrature error ten times the schematic's
+
+The first extraction of the core gave 0.36, 0.68 and 0.22 deg (tt, slow_cold, fast_hot) at the quad gates against about 0.03 deg on the schematic.
+
+Cause: tracks that cross the whole channel between the divider and the drivers coupled to one phase only, about 10 fF each (clkp to i, clkn to qb, clkp to qb, i to q). Removing groups of coupling capacitors from the extracted netlist showed that the clock group alone moved the error by -0.86 deg and the latch outputs by +0.85 deg, while the LO buses to the quads gave only 0.1 deg.
+
+Fix: vss shields run beside those six tracks, each local net of the right half uses the same track as its left twin, and the clock tracks lie next to the PMOS row. Six track orders were run at slow_cold, giving 0.06 to 0.24 deg, and the order i, q, ib, qb, clkn, clkp was kept (0.078 deg at slow_cold, 0.044 deg at tt).
