@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by hand calculation and reading only. Each finding below was worked as a concrete failing case at the worst corner, and the plan was changed before any circuit was drawn. A second reading of the plan later added case S1. The last column names the test or run of this project that covers each finding.
+The plan was reviewed before design work began, by hand calculation and reading only. Each finding below was worked as a concrete failing case at the worst corner, and the plan was changed before any circuit was drawn. A second reading of the plan later added case S1, and a review of the first working circuit added cases F1 to F5. The last column names the test or run of this project that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work began, by hand calculation and reading 
      - The divider has an exact symmetric solution with both latches at mid-rail, which ngspice, having no noise, may never leave. All switches then sit half on and every figure is garbage.
      - serious
      - A small deliberate asymmetry in one latch sets the power-up state, and its quadrature cost is counted. Every transient bench checks that the LO toggles in quadrature through its window and fails the run otherwise.
-     - ``iceiq.lo.quadrature_error`` in the downconvert, mismatch and startup benches; ``tests/test_lo.py`` (stuck and in-phase LO fail); startup bench from all-zero nodes. One keeper of the divider is 25 % wider than its twin, and its cost is inside the measured quadrature error: +0.037 deg in the downconvert bench at tt and at most 0.17 deg over the 30 mismatch samples.
+     - ``iceiq.lo.differential_quadrature`` in the downconvert, mismatch and core_quadrature benches and ``iceiq.lo.quadrature_error`` in the startup bench; ``tests/test_lo.py`` (stuck and in-phase LO fail); startup bench from all-zero nodes. One keeper of the divider is 25 % wider than its twin, and its cost is inside the measured quadrature error: +0.037 deg in the downconvert bench at tt and at most 0.17 deg over the 30 mismatch samples.
    * - R3
      - The PMOS-input OTAs have a second stable state with every output at VDD, virtual grounds near 0.83 V and input pairs off. A CMFB acting on the first-stage loads cannot leave it at slow_cold.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work began, by hand calculation and reading 
      - Filter values ignored the OTA's excess phase. At 50 MHz in-place GBW the conversion gain reaches 12.2 dB and fails the gain row.
      - minor
      - R_d and R_x are predistorted for the in-place GBW, which must be at least 65 MHz at every corner.
-     - ``make predistort`` (``iceiq.predistort``) fits the in-place poles at code 011, tt; the stability bench prints each OTA's in-place GBW; gain row at every corner. The 65 MHz floor is not met: section 1 falls below it at code 111 (64 MHz at tt, 54 MHz at fast_hot) and section 2 was given 38 MHz to hold its phase margin (doc/failures.md). Section 2's GBW varies by at most 3 % over the corners at a given code, so its predistortion holds, and the gain row judges the result.
+     - ``make predistort`` (``iceiq.predistort``) fits the in-place poles at code 011, tt; the stability bench prints each OTA's in-place GBW; gain row at every corner. Since the third OTA attempt every in-place GBW is 95 MHz or more at the sign-off corners (stability bench, schematic) and 83 MHz or more at the crossings.
    * - R8
      - The trim residue at fast_hot leaves almost nothing for peak finding, and a sweep of 100 points a decade errs by up to 1.15 %.
      - minor
@@ -61,4 +61,29 @@ The plan was reviewed before design work began, by hand calculation and reading 
      - Every bench trimmed again at its own temperature, although a production part keeps one code. A part 17.6 % high at 27 C takes code 001 (+3.5 %). At -40 C rppd falls by 1.1 % and the centre error reaches +4.7 %, so the 4 % row fails. With linear steps the worst residue (3.7 %) left no room for that drift.
      - serious
      - Every bench chooses the code at 27 C with the corner's process, resistor and capacitor models, then holds it at the corner's temperature. The codes follow ratios of about 6.5 %, so the worst residue at 27 C is about half a step everywhere in the range. Every array segment carries 12 % of its value in rhigh, whose negative temperature coefficient cancels the rppd drift and part of the OTAs'.
-     - Trim, downconvert and mismatch benches (``iceiq.bench.filter_ac.production_trim``). The project's row centre_held_worst takes the trim bench's sweeps at 27 C and at the corner temperature and finds the worst held error of a part anywhere in the trim range. It is not met (4.13 % at slow_cold, 4.20 % at fast_hot), because the centre still drifts by -0.7 to -0.9 % from 27 to -40 C and by -0.7 to -1.2 % from 27 to 85 C at a held code, more than the 0.7 % that 6.5 % steps leave; most of that drift comes from the OTAs. It stands in signoff/pending with two of three attempts recorded in doc/runs.md.
+     - Trim, downconvert and mismatch benches (``iceiq.bench.filter_ac.production_trim``). The project's row centre_held_worst takes the trim bench's sweeps at 27 C and at the corner temperature and finds the worst held error of a part anywhere in the trim range. After the third attempt (F1) it is met at every sign-off corner, 3.91 % at slow_cold and 3.90 % at fast_hot.
+   * - F1
+     - At a held code the centre drifted by up to 1.2 % when hot, most of it from the OTAs. A section-1 OTA's loop gain at the centre was 13.8 at 27 C and 9.6 at 85 C, so the worst held error reached 4.13 % (slow_cold) and 4.20 % (fast_hot).
+     - serious (own row)
+     - The split was measured first. The first stage runs at 160 uA and the output device at 2.5 times its load, and the rhigh share is 9.8 %.
+     - Trim bench, row centre_held_worst: 3.91 % and 3.90 %, third attempt recorded in doc/runs.md. The crossing fast_hot_low still gives 4.06 % and is listed in signoff/pending.
+   * - F2
+     - At fast_hot the first stage's NMOS cascode had 0.13 V across it and its load 0.15 V, about four thermal voltages, and the DC loop gain fell from 2104 to 838.
+     - moderate
+     - Loads at twice the current density raise the output device's gate, and a 32/1 um cascode keeps 0.18 V (5.9 thermal voltages at 85 C).
+     - Operating points at fast_hot in doc/runs.md (Trim and temperature drift); stability and trim benches at every corner and crossing.
+   * - F3
+     - The quadrature error came from the pulse centres of LO_I and LO_Q alone, while each quad switches on LO_I - LO_IB and LO_Q - LO_QB. A skew of a complementary phase was not seen.
+     - moderate
+     - The error is taken from the crossings of the differential gate pairs, with the duty error of each pair printed beside it.
+     - ``tests/test_lo.py`` and ``tests/test_bench_lo.py`` (a 3 deg skew of LO_IB is seen, a swapped pair fails); mismatch bench and the core's own row quadrature_error on the extracted core.
+   * - F4
+     - The startup bench ran 14 min a corner, the longest path of CI, for starts that settle within 0.3 us.
+     - minor (schedule)
+     - The two starts run side by side as separate simulations and stop at 3.0 us once every output has settled with a confirmed slope, and run to 7.0 us only otherwise.
+     - ``tests/test_startup.py``; run times in doc/runs.md (2.6 to 2.9 min a corner).
+   * - F5
+     - Code 000 left the fast_hot part +4.24 % off at 27 C, and +3.99 % at fast process with low-RC passives at 1.08 V.
+     - minor
+     - The smaller OTA drift allowed 9.8 % rhigh in place of 12 %, and the two lowest steps are equal.
+     - Trim bench at every corner and crossing: code 000 now leaves +3.69 % at fast_hot. No row judges this figure.

@@ -25,29 +25,32 @@ iceiqdownconverter is a trimmed quadrature IF down-converter IP on IHP SG13G2 (s
 
 ## Results
 
-Every figure below comes from the transistor-level schematic (no drawn or extracted layout yet), from the bench and corner named, run with `signoff sim signoff/iceiq.toml BENCH --corner CORNER` on the design as committed. Rows that are not met are listed in signoff/pending with their figures.
+Every figure below comes from a clean-clone run of `.ci/run` on the design as committed (`signoff run signoff/iceiq.toml` and `signoff run signoff/iq_core.toml`). Benches that hold the core (downconvert, mismatch, startup) simulate iq_core from its extraction (drawn by layout/iq_core.py, capacitance only) with the filter and bias tree on the schematic. signoff's own table (spec/table.md) labels every row of this configuration "on the schematic", while the cells.spice of each such run holds the Magic extraction of iq_core. The trim and stability benches hold no part of the core and run on the schematic. Rows that are not met are listed in signoff/pending with their figures.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
+| Row | Limit | tt | slow_cold | fast_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| function_tt: image rejection after trim | at least 35 dB | 41.35 dB | | | downconvert |
-| irr_trimmed: image rejection after trim | at least 35 dB | 41.35 dB | 41.46 dB | 40.99 dB | downconvert |
-| gain: conversion gain | 6 to 12 dB | 9.25 dB | 8.93 dB | 9.27 dB | downconvert |
-| power at 1.2 V and 27 C | at most 4 mW | 2.37 mW | | | downconvert |
-| noise, input-referred estimate (stretch) | at most 20 nV/rtHz | 45.0 | 42.2 | 55.6 | downconvert, not met |
-| centre_trimmed: centre error after trim | within 4 % | +0.04 % | -2.46 % | +3.53 % | trim |
-| centre_untrimmed: centre error at code 011 | none | +0.04 % | -19.11 % | +24.32 % | trim |
-| irr_mismatch: image rejection, 30 samples | at least 30 dB | 41.11 dB (lowest) | | | mismatch |
-| pm_diff: differential phase margin | at least 55 deg | 76.3 deg | 79.3 deg | 74.1 deg | stability |
-| pm_cm: common-mode phase margin | at least 45 deg | 101.8 deg | 106.0 deg | 97.5 deg | stability |
-| startup: settling after the supply ramp | at most 5 us | 0.29 us | 0.29 us | 0.26 us | startup |
+| function_tt: image rejection after trim | at least 35 dB | 41.37 dB | | | downconvert, extracted core |
+| irr_trimmed: image rejection after trim | at least 35 dB | 41.37 dB | 41.51 dB | 41.04 dB | downconvert, extracted core |
+| gain: conversion gain | 6 to 12 dB | 9.61 dB | 9.36 dB | 9.61 dB | downconvert, extracted core |
+| power at 1.2 V and 27 C | at most 4 mW | 3.37 mW | | | downconvert, extracted core |
+| noise, input-referred estimate (stretch) | at most 20 nV/rtHz | 43.5 | 38.4 | 48.8 | downconvert, extracted core, not met |
+| centre_trimmed: centre error after trim | within 4 % | +0.01 % | -1.74 % | +3.18 % | trim, schematic |
+| centre_untrimmed: centre error at code 011 | none | +0.01 % | -18.85 % | +24.37 % | trim, schematic |
+| irr_mismatch: image rejection, 30 samples | at least 30 dB | 40.90 dB (lowest) | | | mismatch, extracted core |
+| pm_diff: differential phase margin | at least 55 deg | 75.7 deg | 78.1 deg | 70.0 deg | stability, schematic |
+| pm_cm: common-mode phase margin | at least 45 deg | 76.3 deg | 77.7 deg | 74.8 deg | stability, schematic |
+| startup: settling after the supply ramp | at most 5 us | 0.18 us | 0.24 us | 0.13 us | startup, extracted core |
 | model_gain: model less transistors | within 0.5 dB | not built | | | downconvert |
-| centre_held_worst (the project's own row) | within 4 % | 3.29 % | 4.13 % | 4.20 % | trim, not met |
+| centre_held_worst (the project's own row) | within 4 % | 3.26 % | 3.91 % | 3.90 % | trim, schematic |
+| quadrature_error at the quad gates (the core's own row) | at most 1.0 deg | 0.044 deg | 0.078 deg | 0.027 deg | core_quadrature, extracted core |
 
-The image rejection of the filter alone is 41.1 to 41.5 dB over the 30 mismatch samples and the LO's quadrature error stays below 0.2 degrees in every run, so the image rejection is the filter's. The divider and drivers draw 0.054 to 0.070 mA from the supply (lo_current_ma), and the in-place GBW of the OTAs lies between 37.5 and 114.8 MHz. Phase margins are the lowest of the four OTAs at codes 000 and 111. The filter's response at each code is drawn in doc/filter_response_tt.png, which `make plots` generates from the trim bench at tt.
+The drawn core passes the kit's DRC with no error and matches its schematic in LVS. It measures 109.7 by 41.3 um (4524 um2), with 385 fF of extracted wiring. The eight quad switches are interleaved finger by finger in one common-centroid row with a dummy at each end, and the divider and drivers are drawn as mirrored halves. The image rejection of the filter alone is 40.9 to 41.5 dB over the 30 mismatch samples, and the LO's quadrature error between the differential gate pairs stays within 0.28 deg in every run, so the image rejection is the filter's. The divider and drivers draw 0.069 to 0.093 mA from the supply (lo_current_ma). Phase margins are the lowest of the four OTAs at codes 000 and 111. The filter's response at each code is drawn in doc/filter_response_tt.png, which `make plots` generates from the trim bench at tt, and the core's layout in doc/iq_core_layout.png, which `make layout-plot` draws from the GDS.
 
 ![Filter response per trim code at tt](doc/filter_response_tt.png)
 
-Every filter resistor is a trim array whose segments are rppd with 12 % of their value in rhigh in series, which cancels the resistors' own temperature drift at a held code and part of the OTAs' (doc/runs.md, Trim and temperature drift). The wider resistor spread that rhigh brings leaves a part at the fast corner +4.24 % off at 27 C at code 000 (trim bench at fast_hot, schematic), which no row of the specification judges; it is listed with the row centre_held_worst in signoff/pending.
+![Drawn core](doc/iq_core_layout.png)
+
+Every filter resistor is a trim array whose segments are rppd with 9.8 % of their value in rhigh in series, which cancels most of the centre's temperature drift at a held code (doc/runs.md, Trim and temperature drift). Code 000 leaves a part at the fast corner +3.69 % off at 27 C (trim bench at fast_hot, schematic), which no row judges. The crossings of process, supply, temperature and passives that the specification's ranges allow are run by `make crossings`, outside CI, and recorded in doc/runs.md.
 
 Run times of every bench and of the whole CI, the Ron bench of the mixer switch and the trim and drift figures are recorded in doc/runs.md. The review of the plan and the project's own checks are in doc/design_review.rst, and each design failure met so far, with its cause and fix, in doc/failures.md.
 
@@ -61,17 +64,19 @@ The tests of the measurement and trim package:
 
     make test
 
-`make signoff` runs the whole sign-off, and `make bench BENCH=trim CORNER=fast_hot` runs one bench at one corner. `.ci/run` installs the Python packages it needs (numpy, pytest, matplotlib), runs the tests and then the whole sign-off.
+`make layout` draws the core into build/gds, `make signoff` runs the whole sign-off, and `make bench BENCH=trim CORNER=fast_hot` runs one bench at one corner. `.ci/run` installs the Python packages it needs (numpy, pytest, matplotlib), runs the tests and then the whole sign-off.
 
-The project needs ngspice 45 with the IHP SG13G2 PDK's OSDI models under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+The project needs KLayout, Magic and Netgen, ngspice 45 with the IHP SG13G2 PDK's OSDI models under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit file per block, with the reason for each size beside the device |
-| benches/ | ngspice decks of the stability, startup and Ron benches |
-| iceiq/ | measurement, trim and the command benches (downconvert, trim, mismatch), in Python |
-| tests/ | pytest tests of the package, with their inputs in tests/cases/ |
+| benches/ | ngspice decks of the stability and Ron benches |
+| layout/ | the KLayout script that draws iq_core from the kit's PCells, and its plot |
+| crossings/ | the configuration of the crossings, run by `make crossings` outside CI |
+| iceiq/ | measurement, trim and the command benches (downconvert, trim, mismatch, startup, core_quadrature), in Python |
+| tests/ | pytest tests of the package, with their inputs in tests/cases/ and the planted layout fault in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked specification rows and the pending list |
 | doc/ | design review, design failures and recorded runs |

@@ -48,7 +48,7 @@ With the code chosen at 27 C and held, the trim bench's worst held error was 4.7
 
 Cause: the centre moved by +1.4 to +1.5 % from 27 to -40 C and by -2.0 to -2.5 % from 27 to 85 C at a held code. The rppd temperature coefficient explains about 1 % of that each way; the rest comes from the OTAs, whose in-place loop gain at the centre frequency falls by about 30 % from 27 to 85 C.
 
-Fix, partial: every array segment is rppd with 12 % of its value in rhigh in series, which brings the drift to -0.7 to -0.9 % (cold) and -0.7 to -1.2 % (hot) and the worst held error to 4.13 % and 4.20 %. The row is still not met, and the wider spread of rhigh leaves the fast_hot part +4.24 % off at 27 C at code 000. The OTAs' share remains to be removed.
+Fix, partial: every array segment is rppd with 12 % of its value in rhigh in series, which brings the drift to -0.7 to -0.9 % (cold) and -0.7 to -1.2 % (hot) and the worst held error to 4.13 % and 4.20 %. The row is still not met, and the wider spread of rhigh leaves the fast_hot part +4.24 % off at 27 C at code 000. The OTAs' share remains to be removed. A third attempt at the OTAs then met the row (3.91 % and 3.90 %), as the notes on the section-1 and section-2 loops below and doc/runs.md record.
 
 ## Layout rule errors in the first drawn core
 
@@ -63,3 +63,43 @@ The first extraction of the core gave 0.36, 0.68 and 0.22 deg (tt, slow_cold, fa
 Cause: tracks that cross the whole channel between the divider and the drivers coupled to one phase only, about 10 fF each (clkp to i, clkn to qb, clkp to qb, i to q). Removing groups of coupling capacitors from the extracted netlist showed that the clock group alone moved the error by -0.86 deg and the latch outputs by +0.85 deg, while the LO buses to the quads gave only 0.1 deg.
 
 Fix: vss shields run beside those six tracks, each local net of the right half uses the same track as its left twin, and the clock tracks lie next to the PMOS row. Six track orders were run at slow_cold, giving 0.06 to 0.24 deg, and the order i, q, ib, qb, clkn, clkp was kept (0.078 deg at slow_cold, 0.044 deg at tt).
+
+## Section-1 loop crossing at 230 to 330 MHz with the doubled first stage
+
+With the first stage at 160 uA the stability bench gave section 1 a loop crossover of 232 MHz at tt and 332 MHz at slow_cold, with 59.8 deg at code 000.
+
+Cause: with gm1 near 1.1 mS, the 2.5 kohm nulling resistor flattens the loop gain above its zero at about gm1 times the resistor (2.7), so parasitic poles set the crossing, as in section 2 before.
+
+Fix: the nulling resistor of section 1 is 1.2 kohm, which puts the crossover at 95 to 156 MHz with at least 74 deg.
+
+## Section-2 phase margin of 56.7 deg with a 1.2 pF Miller capacitor
+
+Lowering section 2's Miller capacitor from 2 to 1.2 pF moved its crossover to 102 MHz at fast_hot, where the 500 ohm nulling resistor placed its zero near 1 GHz and gave almost no lead.
+
+Fix: a 1 kohm nulling resistor in section 2, which gives at least 70.0 deg at every corner.
+
+## Output stage at three times the load drew too much power
+
+With the first-stage load at 80 uA, a 48 um output device copying it three times carried 260 to 290 uA, and the filter alone took 3.57 mW.
+
+Fix: the output device copies the load 2.5 times (40 um, 215 uA at tt) and its PMOS source is 40 times the CMFB diode. The downconvert bench at tt measures 3.33 mW on the schematic.
+
+## Startup bench the longest path of CI
+
+The startup bench ran 14 minutes a corner for starts that settled within 0.3 us of the ramp end.
+
+Cause: both starts shared one deck and one time step, every node was saved, and both ran to 6.2 us.
+
+Fix: the two starts run as two ngspice processes side by side, save only the nodes they judge, and stop at 3.0 us when every output has settled at least 1 us before the end with a confirmed slope. Only an unconfirmed start is run again to 7.0 us.
+
+## Settling check passed a slow tail
+
+The old startup check counted an output as settled within 5 mV of its mean over the last 100 ns. A synthetic tail with a 5 us time constant then read about 4.5 us and passed while still 35 mV from its final value.
+
+Fix: the slope over the last microsecond, projected to 5 us after the ramp, must move the output by no more than 1 mV, and the settling tolerance is narrowed by that drift.
+
+## In-phase LO accepted by the quadrature check
+
+The quadrature check averaged the leads of Q over I modulo the period. For an in-phase LO the leads lie near 0 and near 360 deg, and their plain mean can land within the 20 deg tolerance of 90 deg (a synthetic case read +0.2 deg).
+
+Fix: a circular mean of the leads, and every lead must lie within the tolerance of that mean.

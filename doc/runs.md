@@ -1,6 +1,6 @@
 # Recorded runs
 
-Every figure here comes from the transistor-level schematic. No layout has been drawn or extracted yet. Each section names the command that made its figures, on the design as committed with this file.
+Each section names the command that made its figures and whether they come from the schematic or from the extracted core (iq_core drawn by layout/iq_core.py). Figures from before the core was drawn, or before the third OTA attempt, say so.
 
 ## Mixer switch Ron at slow_cold
 
@@ -18,15 +18,15 @@ The product is lowest at 0.13 um, so the quads use 0.13 um switches, 24 um wide 
 
 ## Trim and temperature drift
 
-`signoff sim signoff/iceiq.toml trim --corner CORNER` chooses the code from the eight sweeps at 27 C with the corner's process, resistor and capacitor models and supply, and then sweeps again at the corner's temperature with the code held. The figures below are from the schematic, with every array segment rppd plus a 12 % share of rhigh (attempt 2 below).
+`signoff sim signoff/iceiq.toml trim --corner CORNER --schematic` chooses the code from the eight sweeps at 27 C with the corner's process, resistor and capacitor models and supply, and then sweeps again at the corner's temperature with the code held. The trim bench holds no part of the drawn core, so its figures are the same on the schematic and in sign-off. The figures below are of attempt 3 (OTA first stage at 160 uA, every array segment rppd plus a 9.8 % share of rhigh).
 
 | Corner | Code | Error at 27 C | Error at the corner (centre_trimmed) | Error at code 011 (centre_untrimmed) | Worst held error (centre_held_worst) |
 |---|---|---|---|---|---|
-| tt, 27 C | 011 | +0.04 % | +0.04 % | +0.04 % | 3.29 % |
-| slow_cold, -40 C | 110 | -1.75 % | -2.46 % | -19.11 % | 4.13 % |
-| fast_hot, 85 C | 000 | +4.24 % | +3.53 % | +24.32 % | 4.20 % |
+| tt, 27 C | 011 | +0.01 % | +0.01 % | +0.01 % | 3.26 % |
+| slow_cold, -40 C | 110 | -1.13 % | -1.74 % | -18.85 % | 3.91 % |
+| fast_hot, 85 C | 000 | +3.69 % | +3.18 % | +24.37 % | 3.90 % |
 
-The worst held error is that of a part anywhere in the trim range: a part halfway between two codes sits up to 3.3 % off at 27 C, because the steps between neighbouring codes run from 5.9 to 6.8 % (a parallel array is linear in its two low bits, and only the top bit scales every branch), and the drift at its held code comes on top. The fast_hot part itself lies beyond the lowest code at 27 C: code 000 leaves it +4.24 % off there, which no row judges, and +3.53 % at 85 C.
+The worst held error is that of a part anywhere in the trim range: a part halfway between two codes sits up to 3.3 % off at 27 C, because the steps between neighbouring codes run from 5.9 to 6.7 % at tt (a parallel array is linear in its two low bits, and only the top bit scales every branch), and the drift at its held code comes on top. The fast_hot part itself lies beyond the lowest code at 27 C: code 000 leaves it +3.69 % off there (+4.24 % before attempt 3), which no row judges, and +3.18 % at 85 C.
 
 Drift of the centre at a held code, from 27 C to the corner temperature, per code 000 to 111:
 
@@ -36,15 +36,26 @@ Drift of the centre at a held code, from 27 C to the corner temperature, per cod
 | rppd with 6 % rhigh | +0.22 to +0.40 % | -1.36 to -1.89 % |
 | rppd with 9 % rhigh | -0.15 to -0.34 % | -1.03 to -1.57 % |
 | rppd with 12 % rhigh (attempt 2) | -0.70 to -0.89 % | -0.68 to -1.24 % |
+| rppd with 9.8 % rhigh, OTA of attempt 3 | -0.60 to -0.68 % | -0.49 to -0.77 % |
 
 | Attempt | Change | Worst held error |
 |---|---|---|
 | 1 | code chosen at 27 C and held; equal 6.5 % steps in place of linear 6 % steps | 4.75 % (slow_cold), 5.47 % (fast_hot) |
 | 2 | every array segment split into rppd (+170 ppm/K) and rhigh (-2300 ppm/K) in series; shares of 6, 9 and 12 % run | 6 %: 3.59 %, 4.84 %; 9 %: 3.60 %, 4.52 %; 12 %: 4.13 %, 4.20 % (slow_cold, fast_hot) |
+| 3 | first stage at 160 uA with its loads at twice the density and a 32/1 um cascode; output device at 2.5 times the load (215 uA); section 1 nulled with 1.2 kohm, section 2 compensated with 1.2 pF and 1 kohm; equal steps from code 000 to 010; 9.8 % rhigh; predistorted again | 3.91 % (slow_cold), 3.90 % (fast_hot), met |
 
 Three bits leave little room. With code 011 on target at typical there are three steps below it and four above, and the fast corner needs a factor near 0.8 at code 000, so the step cannot shrink below about 6.5 %, and half a step leaves about 0.7 % for drift. By hand from the kit model's coefficients (170 ppm/K and 0.4 ppm/K2 for the body, -950 ppm/K for the ends), rppd alone moves the centre by about +0.9 % (to -40 C) and -1.1 % (to 85 C); the OTAs add the rest.
 
-The OTAs' share was found with scratch copies of the trim bench's deck at the fast_hot models (not a bench of the project, and not kept), in which the kit models' trise parameter held chosen devices at 27 C while the rest ran at 85 C. With every array resistor and switch held at 27 C, the centre still fell by 1.04 % (code 000) to 1.58 % (code 111); holding the OTA cores' transistors at 27 C as well left 0.01 %. The in-place loop gain of a section-1 OTA at 1.7 MHz (code 000, stability deck at the fast_hot models) falls from 13.8 at 27 C to 9.6 at 85 C, and its DC loop gain from 2104 to 838. Halving section 2's Miller capacitor reduced that OTA share only to 0.87 %, halving section 1's left it unchanged, and a 1.5 times larger reference current raised it to 1.26 %. That share is larger when hot than when cold, and larger at high codes, so no single rhigh share cancels it at both ends: 12 % gives the lowest worst held error and is kept, at the cost of a wider spread (rhigh moves by -25 to +25 % over the resistor corners against -10 to +10 % for rppd), which puts the fast_hot part beyond code 000 at 27 C. Attempt 3 is the OTA's first stage, whose loop gain at the centre frequency sets that share; it has not been designed yet.
+The OTAs' share was found with scratch copies of the trim bench's deck at the fast_hot models (not a bench of the project, and not kept), in which the kit models' trise parameter held chosen devices at 27 C while the rest ran at 85 C. With every array resistor and switch held at 27 C, the centre still fell by 1.04 % (code 000) to 1.58 % (code 111); holding the OTA cores' transistors at 27 C as well left 0.01 %. The in-place loop gain of a section-1 OTA at 1.7 MHz (code 000, stability deck at the fast_hot models) falls from 13.8 at 27 C to 9.6 at 85 C, and its DC loop gain from 2104 to 838. Halving section 2's Miller capacitor reduced that OTA share only to 0.87 %, halving section 1's left it unchanged, and a 1.5 times larger reference current raised it to 1.26 %. That share is larger when hot than when cold, and larger at high codes, so no single rhigh share cancels it at both ends: 12 % gives the lowest worst held error and is kept, at the cost of a wider spread (rhigh moves by -25 to +25 % over the resistor corners against -10 to +10 % for rppd), which puts the fast_hot part beyond code 000 at 27 C. Attempt 3 went at the OTAs. The split was measured on xota1i at code 011 with the stability deck's loop broken, on the schematic:
+
+| Models, temperature | gm1 (mS), before and after | gm5 times 0.9 kohm, before and after | loop gain at 1.6 MHz, before and after | cascode and load VDS (V), before and after |
+|---|---|---|---|---|
+| tt, 27 C | 0.683, 1.077 | 2.07, 2.43 | 12.7, 19.6 | 0.196 and 0.152, 0.240 and 0.156 |
+| tt, 85 C | 0.610, 0.971 | 1.77, 2.12 | 9.9, 15.1 | 0.164 and 0.154, 0.216 and 0.158 |
+| fast_hot, 27 C | 0.730, 1.152 | 2.23, 2.64 | 31.3, 49.1 | 0.158 and 0.147, 0.204 and 0.150 |
+| fast_hot, 85 C | 0.650, 1.038 | 1.90, 2.29 | 21.8, 34.2 | 0.129 and 0.146, 0.181 and 0.152 |
+
+Scratch copies of the trim deck with chosen devices held at 27 C by trise located the share. At the fast_hot models it was -1.04 to -1.54 % over codes 000 to 111, of which section 1 gave -0.59 to -0.79 % and section 2 -0.43 to -0.74 %, and holding only the first stages at 27 C left -0.10 to -0.14 %. At slow_cold the share was +0.46 to +0.66 %, all of it from section 2's input pair. The first stage now runs at 160 uA, and its loads at twice the density raise the output device's gate by 57 mV at fast_hot, so the wider and longer cascode keeps 0.18 V (5.9 thermal voltages at 85 C). The output device copies the load 2.5 times, which raises its gm at 85 C from 2.1 to 2.5 mS. Every in-place GBW is now 95 MHz or more (stability bench, schematic, every corner). The OTAs' share fell to -0.60 to -0.84 % (fast_hot) and +0.28 to +0.37 % (slow_cold), and 9.8 % of rhigh balances the two corners, because rhigh's curvature makes a larger share cost more when cold than it gains when hot. Power at 1.2 V and 27 C rose from 2.37 to 3.33 mW (downconvert bench at tt, schematic). A 0.25 um load and output device raised the cold share to +1.12 %, and a 1 um input pair lowered the output gate to 0.295 V at fast_hot and raised the hot share to -1.36 %, so neither was kept. Bringing the fast_hot part inside the range at 27 C would need steps near 7.8 % below code 011, which the worst held error cannot afford.
 
 ## Transient accuracy of the downconvert bench
 
@@ -63,15 +74,48 @@ Gear's gain moves by 0.44 dB over two decades of reltol and has not settled, whi
 
 ## Run times
 
-Wall times of `signoff sim signoff/iceiq.toml BENCH --corner CORNER` on an eight-core machine, measured from the run folders' file times. The downconvert and startup runs shared the cores with each other (eight ngspice processes in all), so a lone run is somewhat faster.
+Wall times of each bench in the clean-clone CI run of the design as committed, on an eight-core machine, from the run folders' file times. signoff runs the corners side by side, so the benches shared the cores.
 
 | Bench | Runs | Wall time |
 |---|---|---|
-| downconvert | one per corner; two transients side by side, then .noise | 6.8 to 7.0 min per corner |
-| startup | one per corner; both starts in one deck | 14.1 to 14.5 min per corner |
-| mismatch | 30 samples at tt, spread over the cores by signoff | 1.3 min for all 30 |
+| downconvert | one per corner; two transients side by side, then .noise | 11.5 (fast_hot), 12.3 (tt) and 17.4 min (slow_cold), every corner at once |
+| startup | one per corner; the two starts as two processes side by side, 3.0 us each | 5.7 min at tt beside the other benches; 2.6 to 2.9 min per corner when run alone with `signoff sim` (13.7 to 14.5 min with both starts in one 6.2 us deck) |
+| mismatch | 30 samples at tt, spread over the cores by signoff | 4.1 min for all 30 |
 | trim | one per corner | 9 s |
 | stability | one per corner | 12 s |
+| core_quadrature (iq_core configuration) | one per corner, extracted core | about 18 s |
 | ron | one per corner | 1 s |
 
-The whole of `.ci/run`, on a clean clone of the design as committed and with an empty HOME, took 20 minutes of wall time on the same eight-core machine (1098 s from the tests to the end of the sign-off, of which the spec check took 1096 s, plus the Python package installation). Its verdict was SIGNOFF OPEN, with every failed item on the pending list.
+The whole of `.ci/run`, on a clean clone of the design as committed and with an empty HOME, took 1071 s from the tests to the end of both sign-offs (the spec check of signoff/iceiq.toml 1046 s, the whole of signoff/iq_core.toml with DRC, LVS, extraction, its row and the planted fault about 21 s), plus the Python package installation. Its verdicts were SIGNOFF OPEN for iceiq, with every failed item on the pending list, and SIGNOFF PASS for iq_core.
+
+## Crossings
+
+The three sign-off corners put slow transistors with high-RC passives at the low supply and cold, and fast transistors with low-RC passives at the high supply and hot. crossings/iceiq.toml includes the sign-off configuration, with its benches and rows, and adds five corners. `make crossings` runs
+
+    signoff sim crossings/iceiq.toml BENCH --corner slow_cold,fast_hot_low,slow_lowrc_hot,fast_highrc_cold,sf_cold,fs_cold --samples 0 -j CORES
+
+for the trim, stability, mismatch and startup benches, into build/crossings/BENCH. With `--samples 0` the mismatch bench runs once per corner on the nominal models (filter AC and the core's gate transient, no mismatch draw). The target runs every bench even when one misses a row, and then exits non-zero.
+
+| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| slow_cold | ss | 1.08 | -40 | wcs |
+| fast_hot_low | ff | 1.08 | 85 | bcs |
+| slow_lowrc_hot | ss | 1.32 | 85 | bcs |
+| fast_highrc_cold | ff | 1.08 | -40 | wcs |
+| sf_cold | sf | 1.08 | -40 | wcs |
+| fs_cold | fs | 1.08 | -40 | wcs |
+
+fast_highrc_cold is run at 1.08 V because the OTAs have the least headroom and loop gain there (before the third OTA attempt, `--at vdd=1.08,1.32` gave the larger trimmed error and the lower differential margin at 1.08 V). The sf and fs corners use the wcs passives of slow_cold, so they differ from slow_cold in the process alone.
+
+The trim, stability and mismatch figures below come from those three benches run at the crossings on the design as committed (trim and stability on the schematic, mismatch with the extracted core). The startup figures come from an earlier `make crossings` run, before the third OTA attempt and with the core on the schematic without wire loads; startup has not been run at the crossings since.
+
+| Corner | centre_trimmed | centre_untrimmed | centre_held_worst | pm_diff (deg) | pm_cm (deg) | in-place GBW (MHz) | irr_db, nominal | LO error (deg) | settle_us (earlier run) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | -1.74 % | -18.85 % | 3.91 % | 78.1 | 77.7 | 112 to 156 | 41.46 | 0.078 | 0.292 |
+| fast_hot_low | +2.86 % | +23.85 % | 4.06 % (missed) | 69.7 | 78.6 | 83 to 110 | 41.19 | 0.040 | 0.270 |
+| slow_lowrc_hot | +3.32 % | +24.55 % | 3.63 % | 70.1 | 79.7 | 86 to 113 | 41.12 | 0.042 | 0.288 |
+| fast_highrc_cold | -1.51 % | -18.75 % | 3.92 % | 77.3 | 75.2 | 130 to 179 | 41.36 | 0.044 | 0.255 |
+| sf_cold | -1.73 % | -18.86 % | 3.85 % | 77.5 | 76.2 | 119 to 164 | 41.42 | 0.052 | 0.266 |
+| fs_cold | -1.55 % | -18.77 % | 3.94 % | 78.1 | 76.6 | 122 to 168 | 41.40 | 0.064 | 0.281 |
+
+Every row holds at every crossing except centre_held_worst at fast_hot_low (4.06 %), which is listed in signoff/pending. There the first stage's four stacked devices have only 0.655 V from tail to ground, and every device sits near its saturation voltage. The divider's static latches toggle in quadrature at both skewed processes at -40 C and 1.08 V, with duty errors of at most 0.018 % in either gate pair, and image rejection is set by the filter at every crossing.
