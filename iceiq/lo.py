@@ -17,15 +17,22 @@ def crossings(time, value, threshold):
     return moments[rising], moments[~rising]
 
 
-def pulse_centres(time, value, threshold, start, stop):
-    rising, falling = crossings(time, value, threshold)
+def pulses(time, value, threshold, start, stop):
+    """Rising crossings inside the window, and each whole high pulse as (rise, fall)."""
+    rising, falling = crossings(np.asarray(time, dtype=float), np.asarray(value, dtype=float),
+                                threshold)
     rising = rising[(rising >= start) & (rising <= stop)]
-    centres = []
+    pairs = []
     for moment in rising:
         later = falling[falling > moment]
         if later.size and later[0] <= stop:
-            centres.append(0.5 * (moment + later[0]))
-    return rising, np.array(centres)
+            pairs.append((moment, later[0]))
+    return rising, np.array(pairs, dtype=float).reshape(-1, 2)
+
+
+def pulse_centres(time, value, threshold, start, stop):
+    rising, pairs = pulses(time, value, threshold, start, stop)
+    return rising, pairs.mean(axis=1)
 
 
 def quadrature_error(time, lo_i, lo_q, start, stop, threshold, frequency=LO_HZ):
@@ -74,16 +81,10 @@ def quadrature_error(time, lo_i, lo_q, start, stop, threshold, frequency=LO_HZ):
 
 def duty_error(time, value, threshold, start, stop, frequency=LO_HZ):
     """Mean high time as a share of the period, less 50 %, in percent."""
-    rising, falling = crossings(np.asarray(time, dtype=float), np.asarray(value, dtype=float),
-                                threshold)
-    highs = []
-    for moment in rising[(rising >= start) & (rising <= stop)]:
-        later = falling[falling > moment]
-        if later.size and later[0] <= stop:
-            highs.append(later[0] - moment)
-    if not highs:
+    _, pairs = pulses(time, value, threshold, start, stop)
+    if not len(pairs):
         raise MeasurementError("no whole LO pulse inside the window")
-    return float(np.mean(highs)) * frequency * 100.0 - 50.0
+    return float(np.mean(pairs[:, 1] - pairs[:, 0])) * frequency * 100.0 - 50.0
 
 
 def differential_quadrature(time, lo_i, lo_ib, lo_q, lo_qb, start, stop, frequency=LO_HZ):
