@@ -1,17 +1,67 @@
 CONFIG := signoff/iceiq.toml
+CORE_CONFIG := signoff/iq_core.toml
 CORNER ?= tt
+RUN ?= local run of commit $(shell git rev-parse --short HEAD)
 
-.PHONY: all test layout layout-plot downconvert bench signoff ron predistort plots crossings clean
+.DEFAULT_GOAL := help
+
+.PHONY: help requirements results record-irr record-twotone all test model layout layout-plot downconvert bench signoff ron predistort plots crossings clean
+
+help:
+	@echo "make test            tests of the measurement and trim package"
+	@echo "make downconvert     main job, the downconvert bench at CORNER (default tt)"
+	@echo "make bench           one bench at one corner, e.g. make bench BENCH=trim CORNER=fast_hot"
+	@echo "make signoff         whole sign-off of iceiq and iq_core"
+	@echo "make results         results table from the sign-off into README.md and doc/datasheet.md (RUN names the run)"
+	@echo "make layout          draw iq_core into build/gds"
+	@echo "make layout-plot     draw the core's layout into doc/iq_core_layout.png"
+	@echo "make model           build the Verilog-A model"
+	@echo "make record-irr      record the image rejection of the model"
+	@echo "make record-twotone  record the two-tone run of the model"
+	@echo "make plots           filter response per trim code at tt"
+	@echo "make ron             Ron bench of the mixer switch at slow_cold"
+	@echo "make predistort      predistortion of the filter's damping and cross-coupling resistors"
+	@echo "make crossings       short benches at the crossings, outside CI"
+	@echo "make requirements    install the Python packages of requirements.txt"
+	@echo "make all             same as make test"
+	@echo "make clean           remove build/"
+
+# pip runs again only when requirements.txt changes
+REQUIREMENTS_STAMP := build/requirements.stamp
+
+requirements: $(REQUIREMENTS_STAMP)
+
+$(REQUIREMENTS_STAMP): requirements.txt
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p $(dir $@)
+	touch $@
 
 all: test
 
-test:
+test: requirements model
 	python3 -m pytest -q tests
 
-downconvert: layout
+MODEL_OSDI := build/models/iq_downconverter.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): models/iq_downconverter.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# model records, outside CI; the record is written to doc/records.md even when the run fails
+RECORDS := records/iceiq.toml
+RECORD_CORNERS := tt,slow_cold,fast_hot
+
+record-irr record-twotone: record-%: requirements layout model
+	@command="signoff sim $(RECORDS) record_$* --corner $(RECORD_CORNERS) -j 3 --out build/records/$*"; \
+	echo "$$command"; status=0; $$command || status=$$?; \
+	python3 -m iceiq.records $* build/records/$* $$status "$$command"
+
+downconvert: requirements layout model
 	signoff sim $(CONFIG) downconvert --corner $(CORNER)
 
-bench: layout
+bench: requirements layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 ron:
@@ -24,9 +74,13 @@ plots:
 	signoff sim $(CONFIG) trim --corner tt
 	python3 -m iceiq.plot_response build/signoff/iceiq.sim.trim/spec/trim/tt doc/filter_response_tt.png
 
-signoff: layout
+signoff: requirements layout model
 	signoff run $(CONFIG)
 	signoff run signoff/iq_core.toml
+
+results:
+	python3 -m iceiq.results --run "$(RUN)" --write README.md --write doc/datasheet.md \
+	  $(CONFIG) $(CORE_CONFIG)
 
 # short benches at the crossings, outside CI
 # Every bench runs even when one fails, so the recorded figures are complete.

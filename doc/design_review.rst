@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by hand calculation and reading only. Each finding below was worked as a concrete failing case at the worst corner, and the plan was changed before any circuit was drawn. A second reading of the plan later added case S1, and a review of the first working circuit added cases F1 to F5. The last column names the test or run of this project that covers each finding.
+The plan was reviewed before design work began, by hand calculation and reading only. Each finding below was worked as a concrete failing case at the worst corner, and the plan was changed before any circuit was drawn. A second reading of the plan later added case S1, a review of the first working circuit added cases F1 to F5, and the behavioural model and its fits added cases M1 to M5. The last column names the test or run of this project that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,28 @@ The plan was reviewed before design work began, by hand calculation and reading 
      - minor
      - The smaller OTA drift allowed 9.8 % rhigh in place of 12 %, and the two lowest steps are equal.
      - Trim bench at every corner and crossing: code 000 now leaves +3.69 % at fast_hot. No row judges this figure.
+   * - M1
+     - The model's filter parameters fitted per code from a symmetric two-pole form could hide a section that rotates the wrong way (cross-coupling taken from the other channel's opposite outputs), if the fit forced its poles to positive frequency.
+     - serious
+     - Each section is fitted on its own as one complex pole over both signs of frequency, section 2 as the whole filter over section 1, and the pole's sign is never forced. One section on the wrong side gives an image rejection near 0 dB (+0.33 dB in closed form), not a negative one.
+     - ``tests/test_fit.py`` (synthetic poles recovered, swapped section reported on the image side), ``tests/test_model.py`` (the model against its closed form with w2 and with both poles negated); the planted fault filter_section2_rotation fails the row model_irr_trimmed.
+   * - M2
+     - A cubic fitted over the whole swing of section 1's OTA (to 0.44 V, where the output device leaves saturation) came out expanding, +0.51 /V2.
+     - moderate
+     - The sweep stops near 0.3 V differential at the output, so the fit gives the small-signal cubic.
+     - ``tests/test_fit.py`` (cubic recovered with a quintic present); the model fit lines of the downconvert bench at every corner.
+   * - M3
+     - The cubic terms come from each OTA's DC transfer in its closed loop, while the loop gain at 1.6 MHz is much lower, and the quads' own nonlinearity is not modelled. The two-tone intercept of the model therefore overstates the transistors'.
+     - minor
+     - None in the model, whose cubic term is the OTAs' as planned. The record and the datasheet state that the intercept is an upper bound.
+     - doc/records.md, In-band two-tone test.
+   * - M4
+     - The model compared with the transistors could be fitted from the same whole-chain transient that it is compared with, which would make the comparison circular.
+     - serious
+     - The fits use block runs only: the filter's AC response, a transient of iq_core into resistors, and the OTAs' DC sweeps, at the same corner in the same bench.
+     - Downconvert bench (``iceiq.bench.blocks.fit_model``), row model_gain at every corner.
+   * - M5
+     - The model's LO runs free at flo and its filter parameters belong to one code, so a user who changes the trim pins or the clock of the model sees no change.
+     - minor
+     - The datasheet says so. A bench that models another code fits that code's filter and passes its parameters.
+     - doc/datasheet.md, Behavioural model; ``iceiq.bench.records`` fits all eight codes.

@@ -57,6 +57,11 @@ class Run:
         (run.folder / ".spiceinit").write_text(spiceinit_text())
         return run
 
+    def netlist_kind(self):
+        """'extracted core' when signoff handed Magic's extraction of iq_core, else 'schematic'."""
+        text = self.netlist.read_text()
+        return "extracted core" if "iq_core, extracted by Magic" in text else "schematic"
+
     def header_at(self, temp):
         """The corner's header with its temperature replaced, for trim at test temperature."""
         text = self.header.read_text()

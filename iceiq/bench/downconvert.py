@@ -9,10 +9,12 @@ import numpy as np
 
 from .. import (CLOCK_HZ, IMAGE_HZ, SAMPLE_HZ, WANTED_HZ, WINDOW_SAMPLES, WINDOW_S,
                 MeasurementError)
+from ..fit import model_line
 from ..lo import differential_quadrature
-from ..ngspice import Run
+from ..ngspice import ROOT, Run
 from ..spectrum import bin_pair, conversion_gain_db, image_rejection_db, tone_amplitude
 from ..table import read_table
+from .blocks import fit_model
 from .filter_ac import production_trim
 
 SETTLE_S = 5.0e-6
@@ -25,6 +27,9 @@ SAMPLE_PERIOD = 1 / SAMPLE_HZ
 HOLD_READ_S = 25e-9
 TRAN_OPTIONS = "method=trap reltol=1e-3"
 MAX_STEP = "1n"
+MODEL_OSDI = ROOT / "build" / "models" / "iq_downconverter.osdi"
+MODEL_NAME = "iq_model"
+PINS = "vdd 0 clk_p clk_n if_p if_n iref t2 t1 t0 out_ip out_in out_qp out_qn"
 
 
 def sample_times(start):
@@ -35,13 +40,26 @@ def code_sources(code, vdd):
     return "\n".join(f"vt{bit} t{bit} 0 {((code >> bit) & 1) * vdd:g}" for bit in (2, 1, 0))
 
 
-def circuit(code, vdd, clock, source):
+def dut(model=None):
+    """The transistors, or the behavioural model with the given parameters."""
+    if model is None:
+        return f"xdut {PINS} iq_downconverter"
+    return f"ndut {PINS} {MODEL_NAME}\n{model_line(MODEL_NAME, model)}"
+
+
+def model_library():
+    if not MODEL_OSDI.is_file():
+        raise MeasurementError(f"{MODEL_OSDI}: missing, build it with make model")
+    return f"pre_osdi {MODEL_OSDI}\n"
+
+
+def circuit(code, vdd, clock, source, model=None):
     return f"""
 vdd vdd 0 {{vdd}}
 iref vdd iref dc 20u
 rref vdd iref 1meg
 {code_sources(code, vdd)}
-xdut vdd 0 clk_p clk_n if_p if_n iref t2 t1 t0 out_ip out_in out_qp out_qn iq_downconverter
+{dut(model)}
 
 * clock from 50 ohm, 100 ps edges
 {clock}
@@ -85,29 +103,33 @@ def tone_source(frequency):
             f"vsn sn 0 dc 0 sin(0 {-half:g} {frequency:.6e})")
 
 
-def transient(run, code, frequency, label):
+def transient(run, code, frequency, label, model=None, source=None, header=None):
+    """Wanted or image run of the transistors, or of the model with the same stimulus."""
     window_end = SETTLE_S + WINDOW_S
     stop = window_end + TAIL_S
-    nodes = " ".join(f"v({node})" for node in LO_NODES)
-    body = circuit(code, run.vdd, running_clock(run.vdd, window_end), tone_source(frequency))
+    nodes = "" if model else " ".join(f"v({node})" for node in LO_NODES)
+    body = circuit(code, run.vdd, running_clock(run.vdd, window_end),
+                   source or tone_source(frequency), model)
     body += f"""
 .option {TRAN_OPTIONS}
 .save v(if_p) v(if_n) v(hold_ip) v(hold_in) v(hold_qp) v(hold_qn) {nodes} i(vdd)
 .tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}
 .control
-set wr_singlescale
+{model_library() if model else ""}set wr_singlescale
 set wr_vecnames
 run
 wrdata {label}.txt v(if_p) v(if_n) v(hold_ip) v(hold_in) v(hold_qp) v(hold_qn) {nodes} i(vdd)
 .endc
 """
-    run.simulate(label, body, parents=("iq_downconverter", "cb_filter"))
-    return read_wave(run.folder / f"{label}.txt")
+    parents = () if model else ("iq_downconverter", "cb_filter")
+    run.simulate(label, body, parents=parents, header=header)
+    return read_wave(run.folder / f"{label}.txt", lo=not model)
 
 
-def read_wave(path):
-    columns = ("time", "if_p", "if_n", "hold_ip", "hold_in", "hold_qp", "hold_qn",
-               "lo_i", "lo_ib", "lo_q", "lo_qb", "supply")
+def read_wave(path, lo=True):
+    columns = ("time", "if_p", "if_n", "hold_ip", "hold_in", "hold_qp", "hold_qn")
+    columns += ("lo_i", "lo_ib", "lo_q", "lo_qb") if lo else ()
+    columns += ("supply",)
     return {name: values.real for name, values in read_table(path, columns).items()}
 
 
@@ -149,15 +171,17 @@ echo "output noise density $&density V/rtHz"
     raise MeasurementError("noise run printed no density")
 
 
-def tone_figures(waves):
+def tone_figures(waves, source):
     """Gain, image rejection and supply currents from the wanted and image transients."""
     early = SETTLE_S - WINDOW_S / 2
     results = {}
     for label, frequency in (("wanted", WANTED_HZ), ("image", IMAGE_HZ)):
         wave = waves[label]
-        error, duty_i, duty_q = check_lo(wave, SETTLE_S)
-        print(f"{label} run: LO in quadrature through the window, error {error:+.3f} deg, "
-              f"duty error {duty_i:+.3f} % (I pair) and {duty_q:+.3f} % (Q pair)")
+        if "lo_i" in wave:
+            error, duty_i, duty_q = check_lo(wave, SETTLE_S)
+            print(f"{source}, {label} run: LO in quadrature through the window, "
+                  f"error {error:+.3f} deg, duty error {duty_i:+.3f} % (I pair) and "
+                  f"{duty_q:+.3f} % (Q pair)")
         results[label] = dict(amplitude=pin_amplitude(wave, frequency, SETTLE_S),
                               bins=window_bins(wave, SETTLE_S),
                               early_amplitude=pin_amplitude(wave, frequency, early),
@@ -172,8 +196,9 @@ def tone_figures(waves):
                              image["amplitude"])
     early_irr = image_rejection_db(wanted["early_bins"][0], wanted["early_amplitude"],
                                    *image["early_bins"], image["early_amplitude"])
-    print(f"previous window: gain {early_gain:.3f} dB, image rejection {early_irr:.2f} dB")
-    print(f"IF pin amplitude {wanted['amplitude'] * 1e3:.3f} mV (wanted), "
+    print(f"{source}: gain {gain:.3f} dB, image rejection {irr:.2f} dB; previous window "
+          f"{early_gain:.3f} dB and {early_irr:.2f} dB")
+    print(f"{source}: IF pin amplitude {wanted['amplitude'] * 1e3:.3f} mV (wanted), "
           f"{image['amplitude'] * 1e3:.3f} mV (image)")
 
     wave = waves["wanted"]
@@ -181,23 +206,48 @@ def tone_figures(waves):
     tail = wave["time"] >= SETTLE_S + WINDOW_S + TAIL_S / 3
     supply = -np.trapezoid(wave["supply"][window], wave["time"][window]) / WINDOW_S
     held = -np.mean(wave["supply"][tail])
-    print(f"supply {supply * 1e3:.3f} mA with the clock running, {held * 1e3:.3f} mA held")
+    if "lo_i" in wave:
+        print(f"{source}: supply {supply * 1e3:.3f} mA with the clock running, "
+              f"{held * 1e3:.3f} mA held")
     return dict(gain=gain, irr=irr, supply=supply, lo_current=supply - held,
                 wanted_gain=abs(wanted["bins"][0]) / wanted["amplitude"])
+
+
+def model_tones(run, code):
+    """The model fitted from block runs at this corner, through the same stimulus and sampling."""
+    fitted = fit_model(run, code)
+    describe_fit(fitted)
+    waves = {label: transient(run, code, frequency, f"model_{label}", model=fitted.parameters)
+             for label, frequency in (("wanted", WANTED_HZ), ("image", IMAGE_HZ))}
+    return tone_figures(waves, "model")
+
+
+def describe_fit(fitted):
+    quad = fitted.quad
+    print(f"model fit: quads {quad.thevenin_ratio:.4f} V/V behind {quad.source_ohms:.1f} ohm a side, "
+          f"IF input {quad.input_ohms:.0f} ohm, LO error {quad.lo_error_deg:+.3f} deg, duty "
+          f"{quad.duty_i_pct:+.3f} % and {quad.duty_q_pct:+.3f} %")
+    for number, section in enumerate(fitted.filter.sections, start=1):
+        pole = section.pole / (2 * np.pi)
+        print(f"model fit: section {number} pole {pole.real / 1e6:+.4f} {pole.imag / 1e6:+.4f}j MHz, "
+              f"residual {section.residual * 100:.2f} %, cubic {fitted.cubics[number - 1].cubic:+.4f} /V2")
 
 
 def main():
     try:
         run = Run.from_environment()
+        source = run.netlist_kind()
         trimmed = production_trim(run)
         print(f"code {trimmed.code:03b} chosen at 27 C, residue there {trimmed.error_pct:+.2f} %")
 
         tones = {"wanted": WANTED_HZ, "image": IMAGE_HZ}
-        with ThreadPoolExecutor(max_workers=len(tones)) as pool:
+        with ThreadPoolExecutor(max_workers=len(tones) + 1) as pool:
             jobs = {label: pool.submit(transient, run, trimmed.code, frequency, label)
                     for label, frequency in tones.items()}
+            model_job = pool.submit(model_tones, run, trimmed.code)
             waves = {label: job.result() for label, job in jobs.items()}
-        result = tone_figures(waves)
+            model = model_job.result()
+        result = tone_figures(waves, f"transistors ({source})")
 
         density = noise_density(run, trimmed.code)
         input_noise = density / result["wanted_gain"]
@@ -205,12 +255,17 @@ def main():
         print(f"downconvert bench failed: {error}", file=sys.stderr)
         return 1
 
-    print("noise is an estimate from .noise with the mixer held in one phase")
+    print(f"noise is an estimate from .noise with the mixer held in one phase ({source})")
+    print(f"gain_db, irr_db, power_mw, lo_current_ma and input_noise_nv: transistors ({source}); "
+          "model_error_db: the model's gain less theirs")
     print(f"gain_db = {result['gain']:.3f}")
     print(f"irr_db = {result['irr']:.3f}")
     print(f"power_mw = {result['supply'] * run.vdd * 1e3:.4f}")
     print(f"lo_current_ma = {result['lo_current'] * 1e3:.4f}")
     print(f"input_noise_nv = {input_noise * 1e9:.3f}")
+    print(f"model_gain_db = {model['gain']:.3f}")
+    print(f"model_irr_db = {model['irr']:.3f}")
+    print(f"model_error_db = {model['gain'] - result['gain']:.3f}")
     return 0
 
 

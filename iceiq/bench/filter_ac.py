@@ -5,7 +5,9 @@ from ..trim import CODES, read_sweep, trim_from_sweeps
 SWEEP = "ac lin 701 0.6e6 3.4e6"
 SOURCE_OHMS = 150
 
-NETLIST = f"""
+
+def netlist(source_ohms=SOURCE_OHMS):
+    return f"""
 vdd vdd 0 {{vdd}}
 iref vdd iref dc 20u
 rref vdd iref 1meg
@@ -22,16 +24,19 @@ vip sip drive dc 0 ac 0.5
 vin sin drive dc 0 ac 0.5 180
 vqp sqp drive dc 0 ac 0.5 -90
 vqn sqn drive dc 0 ac 0.5 90
-rip sip fip {SOURCE_OHMS}
-rin sin fin {SOURCE_OHMS}
-rqp sqp fqp {SOURCE_OHMS}
-rqn sqn fqn {SOURCE_OHMS}
+rip sip fip {source_ohms:.6g}
+rin sin fin {source_ohms:.6g}
+rqp sqp fqp {source_ohms:.6g}
+rqn sqn fqn {source_ohms:.6g}
 
 xcip oip 0 cap_cmim w=25.8u l=25.8u
 xcin oin 0 cap_cmim w=25.8u l=25.8u
 xcqp oqp 0 cap_cmim w=25.8u l=25.8u
 xcqn oqn 0 cap_cmim w=25.8u l=25.8u
 """
+
+
+NETLIST = netlist()
 
 
 def set_code(code, vdd):

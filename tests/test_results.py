@@ -1,0 +1,181 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from iceiq import MeasurementError
+from iceiq.results import (END_MARKER, START_MARKER, engineering, load_configuration, main,
+                           markdown, read_pending, read_values, replace_between_markers, results,
+                           source)
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases"
+WHOLE = ROOT / "signoff" / "iceiq.toml"
+CORE = ROOT / "signoff" / "iq_core.toml"
+
+
+def table_of(case, pending=()):
+    configuration = load_configuration(WHOLE, ROOT)
+    return {result.row: result for result in results([configuration], [CASES / case], pending)}
+
+
+@pytest.mark.parametrize("value, text", [
+    (41.372, "41.37"), (3.37, "3.37"), (3.3, "3.30"), (75.7, "75.7"), (101.54, "101.5"),
+    (180.0, "180"), (0.18, "180e-3"), (0.01, "10.0e-3"), (-18.852, "-18.85"), (-0.5, "-500e-3"),
+    (1234.6, "1.235e3"), (999.96, "1.00e3"), (4.5e-9, "4.50e-9"), (0, "0"),
+])
+def test_engineering_notation(value, text):
+    assert engineering(value) == text
+
+
+# figures over corners and samples
+
+def test_trim_corners():
+    table = table_of("values_trim.csv")
+    trimmed = table["centre_trimmed"]
+    assert (trimmed.minimum, trimmed.typical, trimmed.maximum) == (-1.736, 0.01, 3.184)
+    assert (trimmed.limit, trimmed.unit, trimmed.source, trimmed.status) == \
+        ("within 4 %", "%", "schematic", "met")
+    held = table["centre_held_worst"]
+    assert (held.minimum, held.typical, held.maximum) == (3.255, 3.255, 3.905)
+    assert held.limit == "at most 4 %"
+    untrimmed = table["centre_untrimmed"]
+    assert (untrimmed.limit, untrimmed.status) == ("none", "measured (stretch)")
+
+
+def test_several_figures_at_one_corner():
+    pm_diff = table_of("values_stability.csv")["pm_diff"]
+    assert (pm_diff.minimum, pm_diff.typical, pm_diff.maximum) == (70.04, 75.73, 82.09)
+    assert (pm_diff.limit, pm_diff.status) == ("at least 55 deg", "met")
+
+
+def test_mismatch_samples():
+    irr = table_of("values_mismatch.csv")["irr_mismatch"]
+    assert (irr.minimum, irr.maximum) == (41.372, 41.44)
+    assert irr.typical == pytest.approx(41.406)
+    assert irr.source == "extracted core"
+    assert irr.status == "not met, 2 of 30 samples"
+
+
+def test_rows_without_figures():
+    table = table_of("values_trim.csv")
+    assert table["gain"].status == "not run"
+    assert table["gain"].limit == "6 to 12 dB"
+    assert table["gain"].minimum is None and engineering(table["gain"].typical) == ""
+    assert table["noise"].status == "not run (stretch)"
+
+
+def test_failing_rows_stand_with_their_figures():
+    table = table_of("values_trim_unmet.csv")
+    trimmed = table["centre_trimmed"]
+    assert trimmed.status == "not met"
+    assert trimmed.maximum == 4.212
+    held = table["centre_held_worst"]
+    assert held.status == "not met, no value at fast_hot"
+    assert (held.minimum, held.maximum) == (3.255, 3.905)
+
+
+def test_pending_row_shows_its_reason():
+    pending = read_pending(CASES / "results_pending.txt")
+    table = table_of("values_stability.csv", pending)
+    assert table["pm_diff"].status == "pending: the stability deck is being redrawn"
+    assert table["pm_cm"].minimum == 74.83
+    assert table["centre_trimmed"].status == "not run"
+
+
+def test_model_gain_source_and_pending():
+    pending = [("iceiq:spec:model_gain", "the model is not built yet, so no figure")]
+    model_gain = table_of("values_trim.csv", pending)["model_gain"]
+    assert model_gain.source == "model against extracted core"
+    assert model_gain.status == "pending: the model is not built yet"
+
+
+def test_sources_follow_the_configuration():
+    whole = load_configuration(WHOLE, ROOT)
+    assert whole.name == "iceiq"
+    assert source(whole, "downconvert.gain_db") == "extracted core"
+    assert source(whole, "stability.pm_diff_deg") == "schematic"
+    assert source(whole, "downconvert.model_gain_db") == "model"
+    assert source(whole, "model_irr.irr_db") == "model"
+    core = load_configuration(CORE, ROOT)
+    assert core.name == "iq_core"
+    assert core.corners == ["tt", "slow_cold", "fast_hot"]
+    assert source(core, "core_quadrature.quad_error_deg") == "extracted core"
+
+
+# unreadable figures
+
+@pytest.mark.parametrize("case", ["values_columns.csv", "values_text.csv", "values_nan.csv",
+                                  "values_header.csv", "values_empty.csv",
+                                  "values_absent.csv"])
+def test_unreadable_values_raise(case):
+    with pytest.raises(MeasurementError):
+        read_values(CASES / case)
+
+
+def test_values_of_another_configuration_raise():
+    core = load_configuration(CORE, ROOT)
+    with pytest.raises(MeasurementError, match="not in"):
+        results([core], [CASES / "values_trim.csv"], [])
+
+
+# generated text and markers
+
+def test_generated_line_names_command_and_run():
+    text = markdown(table_of("values_trim.csv").values(), "python3 -m iceiq.results X", "run 1a2b3c4")
+    first = text.splitlines()[0]
+    assert "generated by `python3 -m iceiq.results X`" in first
+    assert "(run 1a2b3c4)" in first
+    assert "| centre_trimmed | within 4 % | -1.736 | 10.0e-3 | 3.184 | % | schematic | met |" in text
+
+
+def test_markers_replaced_once():
+    page = (CASES / "results_page.md").read_text()
+    once = replace_between_markers(page, "| new |\n")
+    assert "stale" not in once
+    assert once.count("| new |") == 1
+    assert once.count(START_MARKER) == 1 and once.count(END_MARKER) == 1
+    assert once.startswith("# Results\n") and once.endswith("The drawn core passes DRC and LVS.\n")
+    assert replace_between_markers(once, "| new |\n") == once
+
+
+@pytest.mark.parametrize("page", [
+    "no markers\n",
+    f"{START_MARKER}\nonly the start\n",
+    f"{START_MARKER}\n{START_MARKER}\n{END_MARKER}\n",
+    f"{END_MARKER}\n{START_MARKER}\n",
+])
+def test_bad_markers_raise(page):
+    with pytest.raises(ValueError):
+        replace_between_markers(page, "| new |\n")
+
+
+def test_write_through_the_command(tmp_path, monkeypatch):
+    page = tmp_path / "page.md"
+    unmarked = tmp_path / "unmarked.md"
+    shutil.copy(CASES / "results_page.md", page)
+    unmarked.write_text("# Results\n")
+    monkeypatch.chdir(ROOT)
+    arguments = ["--run", "test run", "--values", str(CASES / "values_trim.csv"),
+                 "--pending", str(CASES / "results_pending.txt")]
+
+    assert main(arguments + ["--write", str(page), "signoff/iceiq.toml"]) == 0
+    written = page.read_text()
+    assert written.count("| centre_held_worst |") == 1 and "stale" not in written
+
+    assert main(arguments + ["--write", str(page), "--write", str(unmarked),
+                             "signoff/iceiq.toml"]) == 1
+    assert page.read_text() == written
+    assert unmarked.read_text() == "# Results\n"
+
+
+def test_both_configurations_in_one_table():
+    configurations = [load_configuration(WHOLE, ROOT), load_configuration(CORE, ROOT)]
+    table = results(configurations, [CASES / "values_trim.csv", CASES / "values_core.csv"], [])
+    quadrature = [result for result in table if result.row == "quadrature_error"]
+    assert len(quadrature) == 1
+    assert (quadrature[0].minimum, quadrature[0].typical, quadrature[0].maximum) == \
+        (0.0266, 0.0437, 0.0775)
+    assert (quadrature[0].source, quadrature[0].status) == ("extracted core", "met")
+    text = markdown(table, "python3 -m iceiq.results", "test run")
+    assert "| quadrature_error | at most 1 deg | 26.6e-3 | 43.7e-3 | 77.5e-3 | deg |" in text

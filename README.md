@@ -25,24 +25,10 @@ iceiqdownconverter is a trimmed quadrature IF down-converter IP on IHP SG13G2 (s
 
 ## Results
 
-Every figure below comes from a clean-clone run of `.ci/run` on the design as committed (`signoff run signoff/iceiq.toml` and `signoff run signoff/iq_core.toml`). Benches that hold the core (downconvert, mismatch, startup) simulate iq_core from its extraction (drawn by layout/iq_core.py, capacitance only) with the filter and bias tree on the schematic. signoff's own table (spec/table.md) labels every row of this configuration "on the schematic", while the cells.spice of each such run holds the Magic extraction of iq_core. The trim and stability benches hold no part of the core and run on the schematic. Rows that are not met are listed in signoff/pending with their figures.
+The table below is generated from the spec/values.csv of a whole sign-off run, and the datasheet (doc/datasheet.md) carries the same table with the pins, operating conditions, trim procedure, behavioural model and main curves. Benches that hold the core (downconvert, mismatch, startup) simulate iq_core from its extraction (drawn by layout/iq_core.py, capacitance only) with the filter and bias tree on the schematic. signoff's own table (spec/table.md) labels every row of this configuration "on the schematic", while the cells.spice of each such run holds the Magic extraction of iq_core, so the Source column is taken from the configuration. Rows that are not met are listed in signoff/pending with their figures.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench, netlist |
-|---|---|---|---|---|---|
-| function_tt: image rejection after trim | at least 35 dB | 41.37 dB | | | downconvert, extracted core |
-| irr_trimmed: image rejection after trim | at least 35 dB | 41.37 dB | 41.51 dB | 41.04 dB | downconvert, extracted core |
-| gain: conversion gain | 6 to 12 dB | 9.61 dB | 9.36 dB | 9.61 dB | downconvert, extracted core |
-| power at 1.2 V and 27 C | at most 4 mW | 3.37 mW | | | downconvert, extracted core |
-| noise, input-referred estimate (stretch) | at most 20 nV/rtHz | 43.5 | 38.4 | 48.8 | downconvert, extracted core, not met |
-| centre_trimmed: centre error after trim | within 4 % | +0.01 % | -1.74 % | +3.18 % | trim, schematic |
-| centre_untrimmed: centre error at code 011 | none | +0.01 % | -18.85 % | +24.37 % | trim, schematic |
-| irr_mismatch: image rejection, 30 samples | at least 30 dB | 40.90 dB (lowest) | | | mismatch, extracted core |
-| pm_diff: differential phase margin | at least 55 deg | 75.7 deg | 78.1 deg | 70.0 deg | stability, schematic |
-| pm_cm: common-mode phase margin | at least 45 deg | 76.3 deg | 77.7 deg | 74.8 deg | stability, schematic |
-| startup: settling after the supply ramp | at most 5 us | 0.18 us | 0.24 us | 0.13 us | startup, extracted core |
-| model_gain: model less transistors | within 0.5 dB | not built | | | downconvert |
-| centre_held_worst (the project's own row) | within 4 % | 3.26 % | 3.91 % | 3.90 % | trim, schematic |
-| quadrature_error at the quad gates (the core's own row) | at most 1.0 deg | 0.044 deg | 0.078 deg | 0.027 deg | core_quadrature, extracted core |
+<!-- results table: generated -->
+<!-- end of results table -->
 
 The drawn core passes the kit's DRC with no error and matches its schematic in LVS. It measures 109.7 by 41.3 um (4524 um2), with 385 fF of extracted wiring. The eight quad switches are interleaved finger by finger in one common-centroid row with a dummy at each end, and the divider and drivers are drawn as mirrored halves. The image rejection of the filter alone is 40.9 to 41.5 dB over the 30 mismatch samples, and the LO's quadrature error between the differential gate pairs stays within 0.28 deg in every run, so the image rejection is the filter's. The divider and drivers draw 0.069 to 0.093 mA from the supply (lo_current_ma). Phase margins are the lowest of the four OTAs at codes 000 and 111. The filter's response at each code is drawn in doc/filter_response_tt.png, which `make plots` generates from the trim bench at tt, and the core's layout in doc/iq_core_layout.png, which `make layout-plot` draws from the GDS.
 
@@ -56,17 +42,17 @@ Run times of every bench and of the whole CI, the Ron bench of the mixer switch 
 
 ## Use
 
-The main job, the downconvert bench at the typical corner (about 8 minutes on eight cores):
+The main job, the downconvert bench at the typical corner, with the transistors and the behavioural model side by side (about 10 minutes on eight cores):
 
     make downconvert
 
-The tests of the measurement and trim package:
+The tests of the measurement, trim, fit and results package and of the behavioural model:
 
     make test
 
-`make layout` draws the core into build/gds, `make signoff` runs the whole sign-off, and `make bench BENCH=trim CORNER=fast_hot` runs one bench at one corner. `.ci/run` installs the Python packages it needs (numpy, pytest, matplotlib), runs the tests and then the whole sign-off.
+Both install the Python packages of requirements.txt first (numpy, pytest, matplotlib) and build what they need (the Verilog-A model, and the core's layout for the main job). `make` alone lists every target. `make signoff` runs the whole sign-off, `make bench BENCH=trim CORNER=fast_hot` runs one bench at one corner, `make record-irr` and `make record-twotone` run the model's records into doc/records.md, and `make results RUN="..."` writes the table of results from a sign-off run into this file and the datasheet. `.ci/run` installs the same requirements, runs the tests, draws the core and runs the whole sign-off.
 
-The project needs KLayout, Magic and Netgen, ngspice 45 with the IHP SG13G2 PDK's OSDI models under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+The project needs KLayout, Magic and Netgen, OpenVAF, ngspice 45 with the IHP SG13G2 PDK's OSDI models under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
 ## Layout of the project
 
@@ -76,7 +62,9 @@ The project needs KLayout, Magic and Netgen, ngspice 45 with the IHP SG13G2 PDK'
 | benches/ | ngspice decks of the stability and Ron benches |
 | layout/ | the KLayout script that draws iq_core from the kit's PCells, and its plot |
 | crossings/ | the configuration of the crossings, run by `make crossings` outside CI |
-| iceiq/ | measurement, trim and the command benches (downconvert, trim, mismatch, startup, core_quadrature), in Python |
-| tests/ | pytest tests of the package, with their inputs in tests/cases/ and the planted layout fault in tests/faults/ |
+| records/ | the configuration of the model's records, run by `make record-irr` and `make record-twotone` outside CI |
+| models/ | the Verilog-A behavioural model |
+| iceiq/ | measurement, trim, the model's parameter fits, the table of results and the command benches (downconvert, trim, mismatch, startup, model_irr, core_quadrature, records), in Python |
+| tests/ | pytest tests of the package and the model, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked specification rows and the pending list |
 | doc/ | design review, design failures and recorded runs |

@@ -103,3 +103,27 @@ Fix: the slope over the last microsecond, projected to 5 us after the ramp, must
 The quadrature check averaged the leads of Q over I modulo the period. For an in-phase LO the leads lie near 0 and near 360 deg, and their plain mean can land within the 20 deg tolerance of 90 deg (a synthetic case read +0.2 deg).
 
 Fix: a circular mean of the leads, and every lead must lie within the tolerance of that mean.
+
+## Model's IF pins without a DC path
+
+The first model gave its IF pins only the differential resistance rif. With the downconvert bench's 100 pF coupling capacitors, ngspice found no operating point (singular matrix at if_n, then gmin and source stepping failed).
+
+Fix: the model biases each pin at VCM through 4 kohm, as the chip does, on the pins' common mode only, so the differential load stays rif.
+
+## Cubic term of the wrong sign
+
+The DC sweep of section 1's OTA in its closed loop ran to 0.44 V differential at the output, where the output device leaves saturation and the gain falls by 10 %. The fit of x, x3 and x5 over that sweep put the knee into the fifth-order term and returned an expanding cubic of +0.51 /V2 (downconvert bench at tt, model fit).
+
+Fix: each sweep stops near 0.3 V differential at the output, below the knee, and the fit gives -0.0103 /V2 for section 1 and -0.0003 /V2 for section 2 at tt.
+
+## Two-tone products at a fixed level below the tones
+
+The first two-tone record read the third-order products at -86 dBc at every level from 2.5 to 40 mV a tone, so they grew with the tones instead of three times as fast. The window opened 5 us after the start, about seven time constants of the filter's poles, and the start's decay leaked into every bin of the window.
+
+Fix: the window opens after 15 us, about twenty time constants, and the products are read on the simulator's own time points. They now grow by 12 dB for every 6 dB of the tones from 20 mV up.
+
+## Quad fit window past the last time point
+
+The transient of iq_core for the quads' fit stopped exactly at the end of its window, and rounding put that end past the last time point, so the fit failed in its first downconvert run.
+
+Fix: the transient runs 5 ns past the window.

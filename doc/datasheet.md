@@ -1,0 +1,105 @@
+# iq_downconverter datasheet
+
+iq_downconverter is a trimmed quadrature IF down-converter for IHP SG13G2 (sg13_lv devices only). It takes a 73.125 MHz IF and a 143 MHz complementary clock, divides the clock into a 71.5 MHz quadrature LO, mixes the IF in two passive quads, and passes the resulting 1.625 MHz low-IF I/Q pair through a complex active-RC bandpass filter. The filter passes +1.625 MHz and rejects the image, which lands at -1.625 MHz. Three static pins trim the filter's centre frequency. The outputs are meant for a 13 MHz discrete-time sigma-delta converter with a sampling load of 1 pF per output.
+
+```
+ CLK_P/N 143 MHz ─► lo_divider (/2) ─► lo_driver x4 ─► LO_I, LO_IB, LO_Q, LO_QB (71.5 MHz)
+                                                              │
+ IF_P/N 73.125 MHz ─┬─► mixer_quad (I) ─► I± ─┐               │
+                    └─► mixer_quad (Q) ─► Q± ─┤   (iq_core: divider, drivers and both quads, drawn)
+                                              ▼
+ TRIM2..0 ─────────────► cb_filter: section 1 (2 OTAs, 80 pF) ─► section 2 (2 OTAs, 20 pF) ─► OUT_IP/IN, OUT_QP/QN
+ IREF 20 uA ─► bias_tree ─► OTA bias, VCM 0.30 V
+```
+
+LO_Q leads LO_I by a quarter of the LO period, so an IF above the LO comes out at positive complex frequency (Q lagging I) and the image below the LO at negative frequency. Each filter section is a pair of lossy integrators cross-coupled from I to Q, with one complex pole. The two poles form a second-order Butterworth response of 0.6 MHz bandwidth centred on +1.625 MHz, which alone rejects the image by about 41 dB.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK_P, CLK_N | input | 143 MHz complementary full-swing clock. Its two phases clock the divider's two latches, so a skew between them appears as LO quadrature error. |
+| IF_P, IF_N | input | IF input, AC-coupled. Each pin is biased inside at a quarter of VDD through 4 kohm, so a coupling capacitor of up to 100 pF settles within the start-up time. |
+| IREF | input | 20 uA sunk into a diode-connected NMOS |
+| TRIM2, TRIM1, TRIM0 | input | static CMOS trim code, 011 by default |
+| OUT_IP, OUT_IN, OUT_QP, OUT_QN | output | differential low-IF I and Q at the common mode VCM (a quarter of VDD) |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| Clock frequency | | 143 | | MHz |
+| Clock source impedance (each phase), edges | | 50, 0.1 | | ohm, ns |
+| IF frequency | | 73.125 | | MHz |
+| IF source impedance (differential) | | 100 | | ohm |
+| IF level used for the results (differential peak at the source) | | 10 | | mV |
+| IREF | | 20 | | uA |
+| Output load (sampling switch and hold capacitor per output) | | 1 | | pF |
+
+The results are judged at three corners: tt (typical process and passives, 1.2 V, 27 C), slow_cold (ss, high-RC passives, 1.08 V, -40 C) and fast_hot (ff, low-RC passives, 1.32 V, 85 C).
+
+## Results
+
+Every figure in the table comes from a whole sign-off run (`signoff run`), at each of the three corners, with the source of each figure in its own column. Benches that hold iq_core simulate it from its extraction (drawn by layout/iq_core.py, capacitance only) with the filter and bias tree on the schematic. Rows that are not met stand in the table as unmet with their best figure, and in signoff/pending.
+
+<!-- results table: generated -->
+<!-- end of results table -->
+
+The behavioural model's conversion gain is compared with the transistors' in the same downconvert run (model_gain), and the model's image rejection with an ideal LO is the project's row model_irr_trimmed, which a planted fault in the filter's wiring must break. Run times of every bench are in doc/runs.md.
+
+## Trim
+
+Every resistor of the filter is a trim array (rtrim) on the same three pins. Each code step scales every filter conductance by about 6.5 %, so the centre moves by about 6.5 % a step while the response's shape and image rejection stay. Code 011 puts the centre on 1.625 MHz at the typical corner. The untrimmed centre spreads from -18.9 % (slow_cold) to +24.4 % (fast_hot) with the rppd and MIM corners.
+
+A part is trimmed once, at 27 C, and keeps its code:
+
+1. Drive the filter's inputs with I and Q in quadrature and sweep its complex response over 0.6 to 3.4 MHz for each of the eight codes, in steps of 5 kHz or finer near the band edges.
+2. Take each code's centre as the midpoint of its two -3 dB frequencies of abs(H) at positive frequency. The maximum of the flat top is not used, because a small damping imbalance moves it by several percent.
+3. Choose the code whose centre lies closest to 1.625 MHz. A tie goes to the lower code.
+
+Every array segment carries 9.8 % of its value in rhigh, whose negative temperature coefficient cancels the rppd drift and part of the OTAs', so a held code stays within 4 % over temperature for a part anywhere in the trim range (the project's row centre_held_worst). The filter's response at each code is drawn below.
+
+![Filter response per trim code at tt](filter_response_tt.png)
+
+## Behavioural model
+
+models/iq_downconverter.va is a Verilog-A model with the pins of iq_downconverter in the same order, compiled by OpenVAF (`make model` writes build/models/iq_downconverter.osdi, which ngspice loads with `pre_osdi`). It contains a smooth LO (the tanh of a sine, with the LO's quadrature error and the duty of each phase), each quad as a product of the IF with its LO and a conversion factor, the two filter sections as state equations of their complex poles and gains, and a cubic term at each section's output. The LO runs free at the parameter flo, so the clock and trim pins only load their drivers, and the filter parameters belong to one code.
+
+| Parameter | Fitted from |
+|---|---|
+| lo_quadrature_deg, duty_i, duty_q | transient of iq_core into the filter's input resistors, at the quad gates |
+| conversion, rif | the same transient with two load resistances, as a Thevenin source per quad, and the IF pins' current |
+| a1, w1, g1_re, g1_im, a2, w2, g2_re, g2_im | complex AC response of section 1 and of the whole filter at the chosen code, over both signs of frequency, driven through the quads' source resistance |
+| cubic1, cubic2 | DC transfer of each section's OTA in its closed loop, up to 0.3 V differential at its output |
+
+The fits run in the same bench and at the same corner as the comparison, through iceiq.bench.blocks and iceiq.fit, and never from the whole-chain transient. The cubic terms are small-signal ones, so the model does not clip where the OTA outputs do (about 0.44 V differential in section 1).
+
+The model's image rejection over every code at -40, 27 and 85 C and its in-band two-tone test are recorded in doc/records.md.
+
+![Image rejection of the model against code and temperature](record_irr.png)
+
+![Two-tone spectrum of the model at tt](record_twotone.png)
+
+## Layout
+
+The LO generator and both mixer quads (iq_core) are drawn by layout/iq_core.py from the kit's PCells, 109.7 by 41.3 um. The eight quad switches are interleaved finger by finger in one common-centroid row with a dummy at each end, and the divider and drivers are drawn as mirrored halves. The filter, its trim arrays and the bias tree are not drawn.
+
+![Drawn core](iq_core_layout.png)
+
+## Port from the earlier 0.35 um receiver
+
+The mixer and filter follow an earlier CMOS receiver on a 0.35 um process, described in the thesis "Behavioural modelling and characterisation of the noise sources of the analog and mixed-signal blocks of a professional mobile radio receiver chain" (Chapter IV, section III). The port to SG13G2 at 1.2 V changed the following. Where the table gives no earlier figure, none was taken from the thesis.
+
+| Item | Earlier receiver | This IP | Reason |
+|---|---|---|---|
+| LO generation | divide-by-four of 286 MHz (Chapter IV, section III.2) | divide-by-two of a complementary 143 MHz clock, two static latches | The clock the IP receives is halved, and with it the divider's power. Quadrature now rests on the clock's two phases, so the core's own row bounds the quadrature error at the quad gates. |
+| Common mode of the switches and filter | | a quarter of VDD (0.30 V) | At 1.08 V and -40 C the NMOS threshold reaches about 0.6 V, so switches with their channels at mid-rail would not turn on. The OTAs have long-channel PMOS input pairs for that common mode. |
+| Filter capacitors | 18.3 and 34.8 pF (Annex IV, section IV.4) | 80 pF (section 1) and 20 pF (section 2) per side | Section 1's large capacitor keeps its input resistor near 1.5 kohm, about 15 times the switch's on-resistance at slow_cold, and lowers its resistors' noise. |
+| Filter resistors | one trimmed set | every resistor a trim array, damping and cross-coupling predistorted for the OTAs' excess phase | The in-place poles sit on the Butterworth prototype at the typical corner with an OTA GBW near 100 MHz. |
+| Trim code law | 3-bit resistor trim | equal ratios of about 6.5 % a step, code chosen at 27 C and held | A part keeps its code over temperature, so the worst residue anywhere in the range must stay at half a step plus the drift. |
+| Resistor temperature drift | | 9.8 % of every segment in rhigh (-2300 ppm/K) against rppd (+170 ppm/K) | It cancels the rppd drift and part of the OTAs' at a held code. |
+| Switch sizing | | 24/0.13 um NMOS, 48 ohm at tt | The shortest length gives the lowest on-resistance times gate capacitance at slow_cold, and the width keeps the on-resistance near 100 ohm there. |
+| Power | | 3.37 mW at 1.2 V and 27 C | Four OTAs at about 0.65 mA each dominate, because the first stage runs at 160 uA and the output at 215 uA to hold the centre over temperature. |
