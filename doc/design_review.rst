@@ -93,9 +93,9 @@ The plan was reviewed before design work began, by hand calculation and reading 
      - Each section is fitted on its own as one complex pole over both signs of frequency, section 2 as the whole filter over section 1, and the pole's sign is never forced. One section on the wrong side gives an image rejection near 0 dB (+0.33 dB in closed form), not a negative one.
      - ``tests/test_fit.py`` (synthetic poles recovered, swapped section reported on the image side), ``tests/test_model.py`` (the model against its closed form with w2 and with both poles negated); the planted fault filter_section2_rotation fails the row model_irr_trimmed.
    * - M2
-     - A cubic fitted over the whole swing of section 1's OTA (to 0.44 V, where the output device leaves saturation) came out expanding, +0.51 /V2.
+     - A cubic fitted over the whole swing of section 1's OTA (to 0.44 V, where the output device leaves saturation) came out expanding, +0.51 /V2 at tt, and a sweep to 0.3 V still gave +0.54 /V2 at slow_cold, whose knee lies near 0.27 V.
      - moderate
-     - The sweep stops near 0.3 V differential at the output, so the fit gives the small-signal cubic.
+     - The sweep stops near 0.15 V differential at the output, so the fit gives the small-signal cubic at every corner.
      - ``tests/test_fit.py`` (cubic recovered with a quintic present); the model fit lines of the downconvert bench at every corner.
    * - M3
      - The cubic terms come from each OTA's DC transfer in its closed loop, while the loop gain at 1.6 MHz is much lower, and the quads' own nonlinearity is not modelled. The two-tone intercept of the model therefore overstates the transistors'.

@@ -304,11 +304,13 @@ def results(configurations, value_paths, pending):
 # text
 
 def engineering(value):
-    """Four significant digits, three where the fourth is a trailing zero, exponent a multiple of 3."""
+    """Four significant digits; outside 0.001 to 10000 with an exponent that is a multiple of 3."""
     if value is None:
         return ""
     if value == 0:
         return "0"
+    if 1e-3 <= abs(value) < 1e4:
+        return f"{value:.4g}"
     exponent = 3 * math.floor(math.floor(math.log10(abs(value))) / 3)
     mantissa = value / 10 ** exponent if exponent >= 0 else value * 10 ** -exponent
     mantissa = round(mantissa, 3 - math.floor(math.log10(abs(mantissa))))

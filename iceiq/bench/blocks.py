@@ -24,12 +24,13 @@ RIN1, RD1, RX1 = 1.5e3, 8.232e3, 1.067e3
 RIN2, RD2, RX2 = 23e3, 33.25e3, 5.558e3
 RHO = 1.065
 
-# ota sweeps: each section's output to about 0.3 V differential, below the knee near 0.4 V
-# where the output stage leaves saturation, so the fit gives the small-signal cubic
+# ota sweeps: each section's output to about 0.15 V differential
+# The output stage leaves saturation near 0.27 V at slow_cold and 0.44 V at tt, and a fit
+# that reaches that knee turns the cubic's sign, so the sweep stays in the small-signal part.
 SECTION_SWEEPS = {
-    1: dict(rin=RIN1, rfeedback=RD1, rload=1 / (1 / RX1 + 1 / RIN2), span=0.056,
+    1: dict(rin=RIN1, rfeedback=RD1, rload=1 / (1 / RX1 + 1 / RIN2), span=0.028,
             cc="cc_section1", rz="rz_section1"),
-    2: dict(rin=RIN2, rfeedback=RD2, rload=RX2, span=0.21, cc="cc_section2", rz="rz_section2"),
+    2: dict(rin=RIN2, rfeedback=RD2, rload=RX2, span=0.105, cc="cc_section2", rz="rz_section2"),
 }
 
 

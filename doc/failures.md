@@ -112,9 +112,9 @@ Fix: the model biases each pin at VCM through 4 kohm, as the chip does, on the p
 
 ## Cubic term of the wrong sign
 
-The DC sweep of section 1's OTA in its closed loop ran to 0.44 V differential at the output, where the output device leaves saturation and the gain falls by 10 %. The fit of x, x3 and x5 over that sweep put the knee into the fifth-order term and returned an expanding cubic of +0.51 /V2 (downconvert bench at tt, model fit).
+The DC sweep of section 1's OTA in its closed loop ran to 0.44 V differential at the output, where the output device leaves saturation and the gain falls by 10 %. The fit of x, x3 and x5 over that sweep put the knee into the fifth-order term and returned an expanding cubic of +0.51 /V2 (downconvert bench at tt, model fit). Stopping the sweep at 0.3 V cured tt, but the clean-clone CI run of commit 98e8899 still gave +0.54 /V2 at slow_cold, where the knee lies near 0.27 V.
 
-Fix: each sweep stops near 0.3 V differential at the output, below the knee, and the fit gives -0.0103 /V2 for section 1 and -0.0003 /V2 for section 2 at tt.
+Fix: each sweep stops near 0.15 V differential at the output, inside the small-signal part at every corner. Section 1's cubic is then -0.028 (tt), -1.24 (slow_cold) and -0.13 /V2 (fast_hot), compressive everywhere, and section 2's stays within -0.003 /V2.
 
 ## Two-tone products at a fixed level below the tones
 
