@@ -74,20 +74,20 @@ Gear's gain moves by 0.44 dB over two decades of reltol and has not settled, whi
 
 ## Run times
 
-Wall times of each bench in the clean-clone CI run of commit 98e8899, on an eight-core machine, from the run folders' file times. signoff runs the corners side by side, so the benches shared the cores.
+Wall times of each bench in the clean-clone CI run of commit 4399e0c, on an eight-core machine, from the run folders' file times. signoff runs the corners side by side, so the benches shared the cores.
 
 | Bench | Runs | Wall time |
 |---|---|---|
-| downconvert | one per corner; the wanted and image transients side by side with the model's chain (block runs for the fit, then the model's two transients), then .noise | 12.7 (fast_hot), 13.5 (tt) and 19.2 min (slow_cold), every corner at once; the model's chain ended 54 to 64 s after the start |
-| startup | one per corner; the two starts as two processes side by side, 3.0 us each | 5.3 to 5.5 min beside the other benches; 2.6 to 2.9 min per corner when run alone with `signoff sim` (13.7 to 14.5 min with both starts in one 6.2 us deck) |
-| mismatch | 30 samples at tt, spread over the cores by signoff | 5.2 min for all 30 |
-| trim | one per corner | 21 to 30 s |
-| stability | one per corner | 28 to 38 s |
-| model_irr | one per corner; trim sweeps, the fit's sweeps and two transients of the model | 22 to 33 s |
+| downconvert | one per corner; the wanted and image transients side by side with the model's chain (block runs for the fit, then the model's two transients), then .noise | 15.5 (fast_hot), 16.5 (tt) and 22.3 min (slow_cold), every corner at once; the model's chain ended 48 to 56 s after the start |
+| startup | one per corner; the two starts as two processes side by side, 3.0 us each | 7.3 to 7.5 min beside the other benches; 2.6 to 2.9 min per corner when run alone with `signoff sim` (13.7 to 14.5 min with both starts in one 6.2 us deck) |
+| mismatch | 30 samples at tt, spread over the cores by signoff | 5.0 min for all 30 |
+| trim | one per corner | 20 to 28 s |
+| stability | one per corner | 29 to 59 s |
+| model_irr | one per corner; trim sweeps, the fit's sweeps and two transients of the model | 28 to 38 s |
 | core_quadrature (iq_core configuration) | one per corner, extracted core | about 18 s |
 | ron | one per corner | not run by sign-off, as no row uses it; 1 s alone |
 
-The whole of `.ci/run`, on a clean clone of commit 98e8899 and with an empty HOME, took 1209 s from the tests to the end of both sign-offs (the spec check of signoff/iceiq.toml 1153 s, its two planted circuit faults 23 s, and the whole of signoff/iq_core.toml about 30 s), plus the Python package installation. Its verdicts were SIGNOFF PASS for iceiq and SIGNOFF PASS for iq_core.
+The whole of `.ci/run`, on a clean clone of commit 4399e0c and with an empty HOME, took 1397 s from the tests to the end of both sign-offs (the spec check of signoff/iceiq.toml 1341 s, its two planted circuit faults 22 s, and the whole of signoff/iq_core.toml about 34 s), plus the Python package installation. Its verdicts were SIGNOFF PASS for iceiq and SIGNOFF PASS for iq_core. The run of commit 98e8899 before it, with the same circuits and the wider sweep of the OTAs' cubic terms, took 1209 s.
 
 The model's records run outside CI. `make record-irr` took 3.0 min for the three corners side by side (2.4 min for tt alone), and `make record-twotone` 1.3 min.
 
