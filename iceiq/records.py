@@ -3,7 +3,6 @@
 python3 -m iceiq.records irr|twotone RUN_FOLDER COMMAND_STATUS "COMMAND"
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import numpy as np
 
 from . import MeasurementError
 from .ngspice import ROOT, figures
+from .results import replace_between_markers
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 BENCHES = {"irr": "record_irr", "twotone": "record_twotone"}
@@ -117,13 +117,9 @@ def failure_lines(folder, bench):
 
 
 def replace_section(text, name, body):
-    begin = f"<!-- record {name}: generated -->"
-    end = f"<!-- end of record {name} -->"
-    pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.DOTALL)
-    block = f"{begin}\n{body}\n{end}"
-    if len(pattern.findall(text)) != 1:
-        raise MeasurementError(f"{RECORDS}: expected the markers of record {name} once")
-    return pattern.sub(lambda match: block, text)
+    return replace_between_markers(text, body + "\n", str(RECORDS),
+                                   f"<!-- record {name}: generated -->",
+                                   f"<!-- end of record {name} -->")
 
 
 def main():

@@ -338,16 +338,17 @@ def markdown(table, command, run):
     return "\n".join(lines) + "\n"
 
 
-def replace_between_markers(text, table, name="text"):
+def replace_between_markers(text, table, name="text", start_marker=START_MARKER,
+                            end_marker=END_MARKER):
     lines = text.splitlines(keepends=True)
-    starts = [number for number, line in enumerate(lines) if line.strip() == START_MARKER]
-    ends = [number for number, line in enumerate(lines) if line.strip() == END_MARKER]
+    starts = [number for number, line in enumerate(lines) if line.strip() == start_marker]
+    ends = [number for number, line in enumerate(lines) if line.strip() == end_marker]
     if len(starts) != 1 or len(ends) != 1:
-        raise ValueError(f"{name}: needs exactly one line {START_MARKER} and one line "
-                         f"{END_MARKER}, found {len(starts)} and {len(ends)}")
+        raise ValueError(f"{name}: needs exactly one line {start_marker} and one line "
+                         f"{end_marker}, found {len(starts)} and {len(ends)}")
     start, end = starts[0], ends[0]
     if end < start:
-        raise ValueError(f"{name}: {END_MARKER} comes before {START_MARKER}")
+        raise ValueError(f"{name}: {end_marker} comes before {start_marker}")
     ending = "" if lines[start].endswith("\n") else "\n"
     return "".join(lines[:start + 1]) + ending + table + "".join(lines[end:])
 

@@ -33,10 +33,10 @@ def bin_pair(in_phase, quadrature, bin_index=LOW_IF_BIN, samples=WINDOW_SAMPLES)
     return spectrum[bin_index], spectrum[-bin_index]
 
 
-def tone_amplitude(time, value, frequency, start, stop):
-    """Peak amplitude of a real tone over [start, stop], which must hold whole cycles."""
+def complex_amplitude(time, value, frequency, start, stop):
+    """Amplitude of the exp(j 2 pi f t) part of value over [start, stop], which must hold whole cycles."""
     time = _finite_array(time, "time")
-    value = _finite_array(value, "value")
+    value = _finite_array(value, "value", dtype=complex)
     if time.size != value.size:
         raise MeasurementError("time and value differ in length")
     if np.any(np.diff(time) <= 0):
@@ -49,11 +49,17 @@ def tone_amplitude(time, value, frequency, start, stop):
 
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.concatenate(([np.interp(start, time, value)], value[inside],
-                              [np.interp(stop, time, value)]))
+    ends = np.interp([start, stop], time, value.real) + 1j * np.interp([start, stop], time, value.imag)
+    samples = np.concatenate(([ends[0]], value[inside], [ends[1]]))
     integrand = samples * np.exp(-2j * np.pi * frequency * (grid - start))
     integral = np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(grid))
-    return 2 * abs(integral) / (stop - start)
+    return abs(integral) / (stop - start)
+
+
+def tone_amplitude(time, value, frequency, start, stop):
+    """Peak amplitude of a real tone over [start, stop], which must hold whole cycles."""
+    value = _finite_array(value, "value")
+    return 2 * complex_amplitude(time, value, frequency, start, stop)
 
 
 def conversion_gain_db(wanted_plus, input_amplitude):

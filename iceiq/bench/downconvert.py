@@ -103,13 +103,13 @@ def tone_source(frequency):
             f"vsn sn 0 dc 0 sin(0 {-half:g} {frequency:.6e})")
 
 
-def transient(run, code, frequency, label, model=None, source=None, header=None):
+def transient(run, code, frequency, label, model=None, header=None):
     """Wanted or image run of the transistors, or of the model with the same stimulus."""
     window_end = SETTLE_S + WINDOW_S
     stop = window_end + TAIL_S
     nodes = "" if model else " ".join(f"v({node})" for node in LO_NODES)
-    body = circuit(code, run.vdd, running_clock(run.vdd, window_end),
-                   source or tone_source(frequency), model)
+    body = circuit(code, run.vdd, running_clock(run.vdd, window_end), tone_source(frequency),
+                   model)
     body += f"""
 .option {TRAN_OPTIONS}
 .save v(if_p) v(if_n) v(hold_ip) v(hold_in) v(hold_qp) v(hold_qn) {nodes} i(vdd)

@@ -10,9 +10,10 @@ import numpy as np
 from .. import IMAGE_HZ, LO_HZ, WANTED_HZ, MeasurementError
 from .. import fit
 from ..ngspice import Run
+from ..spectrum import complex_amplitude, tone_amplitude
 from ..table import read_table
 from ..trim import CODES
-from .blocks import filter_sweeps, quad_fit, section_cubic
+from .blocks import filter_sweeps, fit_model, quad_fit
 from .downconvert import (TRAN_OPTIONS, circuit, model_library, running_clock,
                          tone_figures, transient)
 from .filter_ac import production_trim
@@ -79,15 +80,6 @@ def two_tones(level):
             f"vsnb snb 0 dc 0 sin(0 {-half:g} {second:.6e})")
 
 
-def complex_amplitude(time, z, frequency, start, stop):
-    """Amplitude of the exp(j w t) component of z over [start, stop], on the simulator's own points."""
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, z.real) + 1j * np.interp(grid, time, z.imag)
-    integrand = values * np.exp(-2j * np.pi * frequency * (grid - start))
-    return abs(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(grid))) / (stop - start)
-
-
 def twotone_run(run, code, parameters, level, label):
     start = TWOTONE_SETTLE_S
     stop = start + TWOTONE_WINDOW_S
@@ -109,8 +101,7 @@ wrdata {label}.txt v(if_p) v(if_n) v(out_ip) v(out_in) v(out_qp) v(out_qn)
     time = table["time"].real
     pins = (table["if_p"] - table["if_n"]).real
     z = (table["out_ip"] - table["out_in"]).real + 1j * (table["out_qp"] - table["out_qn"]).real
-    tones = [complex_amplitude(time, pins + 0j, LO_HZ + offset, start, stop) * 2
-             for offset in TONE_OFFSETS_HZ]
+    tones = [tone_amplitude(time, pins, LO_HZ + offset, start, stop) for offset in TONE_OFFSETS_HZ]
     outputs = [complex_amplitude(time, z, offset, start, stop) for offset in TONE_OFFSETS_HZ]
     products = [complex_amplitude(time, z, offset, start, stop) for offset in PRODUCT_OFFSETS_HZ]
     np.savetxt(run.folder / f"{label}_spectrum.txt", spectrum(time, z, start, stop),
@@ -134,14 +125,10 @@ def spectrum(time, z, start, stop, points=8192):
 def record_twotone(run):
     trimmed = production_trim(run)
     code = trimmed.code
-    quad = quad_fit(run, code)
-    frequency, section1, total = filter_sweeps(run, code, quad.source_ohms)
-    filter_fit = fit.fit_filter(frequency, section1, total)
-    cubics = [section_cubic(run, section).cubic for section in (1, 2)]
-    lo = fit.lo_parameters(quad.lo_error_deg, quad.duty_i_pct, quad.duty_q_pct)
-    parameters = fit.model_parameters(filter_fit, quad.thevenin_ratio, lo, *cubics)
-    parameters["rif"] = quad.input_ohms
-    print(f"code {code:03b}, cubic terms {cubics[0]:+.4f} and {cubics[1]:+.4f} /V2")
+    fitted = fit_model(run, code)
+    parameters = fitted.parameters
+    print(f"code {code:03b}, cubic terms {parameters['cubic1']:+.4f} and "
+          f"{parameters['cubic2']:+.4f} /V2")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {level: pool.submit(twotone_run, run, code, parameters, level,
