@@ -5,7 +5,7 @@ loop gain of the four filter amplifiers in place, differential and common mode, 
 vdd vdd 0 {vdd}
 iref vdd iref dc 20u
 rref vdd iref 1meg
-xbias iref ib1 ib2 ib3 ib4 vcm vdd 0 bias_tree
+xbias iref ib1 ib2 ib3 ib4 vdd vcm vdd 0 bias_tree
 vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0

@@ -1,12 +1,16 @@
-.subckt iq_core clkp clkn ifp ifn ip in qp qn vdd vss
+.subckt iq_core clkp clkn ifp ifn ip in qp qn ibias lo_hold clkout vdd vss
 
 xdivider clkp clkn i ib q qb vdd vss lo_divider
 
 * one driver per phase
-xdriveri i lo_i pre_i pre_ib vdd vss lo_driver
-xdriverib ib lo_ib pre_ib pre_i vdd vss lo_driver
-xdriverq q lo_q pre_q pre_qb vdd vss lo_driver
-xdriverqb qb lo_qb pre_qb pre_q vdd vss lo_driver
+xdriveri i lo_i pre_i pre_ib lo_hold vdd vss lo_driver
+xdriverib ib lo_ib pre_ib pre_i lo_hold vdd vss lo_driver
+xdriverq q lo_q pre_q pre_qb lo_hold vdd vss lo_driver
+xdriverqb qb lo_qb pre_qb pre_q lo_hold vdd vss lo_driver
+
+* clock for the logic, and an equal load on the other phase
+xclkout clkp clkout vdd vss clock_buffer
+xclkdummy clkn clkout_dummy vdd vss clock_buffer
 
 * quads
 xmixeri ifp ifn lo_i lo_ib ip in vss mixer_quad

@@ -11,6 +11,7 @@ from ..lo import differential_quadrature
 from ..spectrum import tone_amplitude
 from ..table import read_table
 from .filter_ac import control, negative_frequency, netlist, set_code
+from .stimulus import MAX_STEP, TRAN_OPTIONS, core_surroundings, running_clock, tone_source
 
 # whole periods of the IF, the LO and 1.625 MHz
 QUAD_WINDOW_S = 1 / LOW_IF_HZ
@@ -50,7 +51,6 @@ def input_resistance(code):
 
 
 def quad_deck(run, load_ohms, stop, label):
-    from .downconvert import MAX_STEP, TRAN_OPTIONS, running_clock, tone_source
     nodes = " ".join(f"v(xcore.{gate})" for gate in GATES)
     currents = " ".join(f"i(vl{name})" for name in ("ip", "in", "qp", "qn"))
     loads = "\n".join(f"rl{name} {name} sl{name} {load_ohms:.6g}\nvl{name} sl{name} vcm 0"
@@ -59,7 +59,8 @@ def quad_deck(run, load_ohms, stop, label):
     return f"""
 vdd vdd 0 {{vdd}}
 vcm vcm 0 {{vdd/4}}
-xcore clk_p clk_n if_p if_n ip in qp qn vdd 0 iq_core
+xcore clk_p clk_n if_p if_n ip in qp qn ibias lo_hold clkout vdd 0 iq_core
+{core_surroundings()}
 
 * clock and IF as in the downconvert bench
 {running_clock(run.vdd, stop)}
@@ -162,7 +163,7 @@ def section_deck(section):
 vdd vdd 0 {{vdd}}
 iref vdd iref dc 20u
 rref vdd iref 1meg
-xbias iref ib1 ib2 ib3 ib4 vcm vdd 0 bias_tree
+xbias iref ib1 ib2 ib3 ib4 vdd vcm vdd 0 bias_tree
 xota vp vn outp outn vcm ib1 vdd 0 ota cc={{{sweep['cc']}}} rz={{{sweep['rz']}}}
 
 * differential input about the common mode

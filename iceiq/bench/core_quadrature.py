@@ -8,6 +8,7 @@ from .. import CLOCK_HZ, MeasurementError
 from ..lo import differential_quadrature
 from ..ngspice import Run
 from ..table import read_table
+from .stimulus import core_surroundings
 
 STOP_S = 0.3e-6
 WINDOW_S = 0.15e-6
@@ -24,7 +25,8 @@ def deck():
     return f"""
 vdd vdd 0 {{vdd}}
 vcm vcm 0 {{vdd/4}}
-xcore clkp clkn ifp ifn ip in qp qn vdd 0 iq_core
+xcore clkp clkn ifp ifn ip in qp qn ibias lo_hold clkout vdd 0 iq_core
+{core_surroundings()}
 
 * clock from 50 ohm
 vclkp clkp_source 0 pulse(0 {{vdd}} 0 {EDGE_S:.3e} {EDGE_S:.3e} {high:.6e} {period:.6e})

@@ -7,8 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from .. import (CLOCK_HZ, IMAGE_HZ, SAMPLE_HZ, WANTED_HZ, WINDOW_SAMPLES, WINDOW_S,
-                MeasurementError)
+from .. import IMAGE_HZ, WANTED_HZ, WINDOW_S, MeasurementError
 from ..fit import model_line
 from ..lo import differential_quadrature
 from ..ngspice import ROOT, Run
@@ -16,28 +15,17 @@ from ..spectrum import bin_pair, conversion_gain_db, image_rejection_db, tone_am
 from ..table import read_table
 from .blocks import fit_model
 from .filter_ac import production_trim
+from .stimulus import (MAX_STEP, TRAN_OPTIONS, code_sources, running_clock, sample_times,
+                       sampler, tone_source)
 
 SETTLE_S = 5.0e-6
 TAIL_S = 0.3e-6
-SOURCE_PEAK = 10e-3
 LO_NODES = ("xdut.xcore.lo_i", "xdut.xcore.lo_ib", "xdut.xcore.lo_q", "xdut.xcore.lo_qb")
 SETTLED_DB = 0.1
-CLOCK_PERIOD = 1 / CLOCK_HZ
-SAMPLE_PERIOD = 1 / SAMPLE_HZ
 HOLD_READ_S = 25e-9
-TRAN_OPTIONS = "method=trap reltol=1e-3"
-MAX_STEP = "1n"
 MODEL_OSDI = ROOT / "build" / "models" / "iq_downconverter.osdi"
 MODEL_NAME = "iq_model"
 PINS = "vdd 0 clk_p clk_n if_p if_n iref t2 t1 t0 out_ip out_in out_qp out_qn"
-
-
-def sample_times(start):
-    return start + SAMPLE_PERIOD * np.arange(WINDOW_SAMPLES)
-
-
-def code_sources(code, vdd):
-    return "\n".join(f"vt{bit} t{bit} 0 {((code >> bit) & 1) * vdd:g}" for bit in (2, 1, 0))
 
 
 def dut(model=None):
@@ -74,33 +62,8 @@ cacp ap if_p 100p
 cacn an if_n 100p
 
 * 13 MHz sampling switches and 1 pF holds on every output
-{sampler(vdd)}
+{sampler(vdd, SETTLE_S - WINDOW_S / 2)}
 """
-
-
-def sampler(vdd):
-    track = SAMPLE_PERIOD / 2 - 100e-12
-    first_open = SETTLE_S - WINDOW_S / 2
-    delay = (first_open - track - 150e-12) % SAMPLE_PERIOD
-    lines = [f"vsample sample 0 pulse(0 {vdd:g} {delay:.6e} 100p 100p {track:.6e} {SAMPLE_PERIOD:.6e})"]
-    for name in ("ip", "in", "qp", "qn"):
-        lines.append(f"xs{name} out_{name} sample hold_{name} 0 sg13_lv_nmos w=2u l=0.13u ng=1 "
-                     "as=0.68p ad=0.68p ps=4.68u pd=4.68u")
-        lines.append(f"xh{name} hold_{name} 0 cap_cmim w=25.8u l=25.8u")
-    return "\n".join(lines)
-
-
-def running_clock(vdd, stop):
-    cycles = int(round(stop / CLOCK_PERIOD))
-    high = CLOCK_PERIOD / 2 - 100e-12
-    return (f"vclkp cp 0 pulse(0 {vdd:g} 0 100p 100p {high:.6e} {CLOCK_PERIOD:.6e} {cycles})\n"
-            f"vclkn cn 0 pulse({vdd:g} 0 0 100p 100p {high:.6e} {CLOCK_PERIOD:.6e} {cycles})")
-
-
-def tone_source(frequency):
-    half = SOURCE_PEAK / 2
-    return (f"vsp sp 0 dc 0 sin(0 {half:g} {frequency:.6e})\n"
-            f"vsn sn 0 dc 0 sin(0 {-half:g} {frequency:.6e})")
 
 
 def transient(run, code, frequency, label, model=None, header=None):

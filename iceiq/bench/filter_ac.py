@@ -11,7 +11,7 @@ def netlist(source_ohms=SOURCE_OHMS):
 vdd vdd 0 {{vdd}}
 iref vdd iref dc 20u
 rref vdd iref 1meg
-xbias iref ib1 ib2 ib3 ib4 vcm vdd 0 bias_tree
+xbias iref ib1 ib2 ib3 ib4 vdd vcm vdd 0 bias_tree
 
 xfilter fip fin fqp fqn oip oin oqp oqn t2 t1 t0 ib1 ib2 ib3 ib4 vcm vdd 0 cb_filter
 vt2 t2 0 0

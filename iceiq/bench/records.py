@@ -14,9 +14,9 @@ from ..spectrum import complex_amplitude, tone_amplitude
 from ..table import read_table
 from ..trim import CODES
 from .blocks import filter_sweeps, fit_model, quad_fit
-from .downconvert import (TRAN_OPTIONS, circuit, model_library, running_clock,
-                         tone_figures, transient)
+from .downconvert import circuit, model_library, tone_figures, transient
 from .filter_ac import production_trim
+from .stimulus import TRAN_OPTIONS, running_clock
 
 TEMPS = (-40.0, 27.0, 85.0)
 
