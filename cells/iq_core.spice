@@ -1,6 +1,14 @@
 .subckt iq_core clkp clkn ifp ifn ip in qp qn ibias lo_hold clkout vdd vss
 
-xdivider clkp clkn i ib q qb vdd vss lo_divider
+* clock receivers with duty correction
+* receiver n is driven in the opposite sense, so ckp and ckn stay complementary
+xreceiverp clkp ckp ngate_p pgate_p vdd vss clock_receiver
+xreceivern clkn ckn ngate_n pgate_n vdd vss clock_receiver
+* duty_ctl must stay a net between these two instances, because the loop-gain bench breaks it there
+xsense ckp ckn duty_ctl ibias vdd vss duty_sense
+xlimits duty_ctl ibias ngate_p pgate_p ngate_n pgate_n vdd vss duty_limits
+
+xdivider ckp ckn i ib q qb vdd vss lo_divider
 
 * one driver per phase
 xdriveri i lo_i pre_i pre_ib lo_hold vdd vss lo_driver
@@ -9,8 +17,8 @@ xdriverq q lo_q pre_q pre_qb lo_hold vdd vss lo_driver
 xdriverqb qb lo_qb pre_qb pre_q lo_hold vdd vss lo_driver
 
 * clock for the logic, and an equal load on the other phase
-xclkout clkp clkout vdd vss clock_buffer
-xclkdummy clkn clkout_dummy vdd vss clock_buffer
+xclkout ckp clkout vdd vss clock_buffer
+xclkdummy ckn clkout_dummy vdd vss clock_buffer
 
 * quads
 xmixeri ifp ifn lo_i lo_ib ip in vss mixer_quad

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by hand calculation and reading only. Each finding below was worked as a concrete failing case at the worst corner, and the plan was changed before any circuit was drawn. A second reading of the plan later added case S1, a review of the first working circuit added cases F1 to F5, and the behavioural model and its fits added cases M1 to M5. The last column names the test or run of this project that covers each finding.
+The plan was reviewed before design work began, by hand calculation and reading only. Each finding below was worked as a concrete failing case at the worst corner, and the plan was changed before any circuit was drawn. A second reading of the plan later added case S1, a review of the first working circuit added cases F1 to F5, and the behavioural model and its fits added cases M1 to M5. A review of the drawn core, the model and the datasheet added cases G1 to G4, and a review of the planned clock duty correction added cases C4, C5 and C7. That review's other cases concern the centre calibration, which is not built yet. The last column names the test or run of this project that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,38 @@ The plan was reviewed before design work began, by hand calculation and reading 
      - minor
      - The datasheet says so. A bench that models another code fits that code's filter and passes its parameters.
      - doc/datasheet.md, Behavioural model; ``iceiq.bench.records`` fits all eight codes.
+   * - G1
+     - The LO's quadrature rests on the clock's duty, because the divider's latches are transparent on opposite phases. On the extracted core at tt a complementary clock of 52/48 % gave 3.6 deg of quadrature error, and the whole chain at 51/49 % gave 35.25 dB of image rejection against 41.37 dB at 50 %. A CMOS clock buffer spreads well beyond 1 %.
+     - serious
+     - A clock receiver with duty-cycle correction is placed in the drawn core between the clock pins and the divider. Two equal RC low-passes sense the duty of the internal clocks, and an integrator drives both receivers in opposite senses.
+     - Rows quadrature_error and quadrature_error_duty of the core's configuration (core_quadrature bench on the extracted core, clock at 45, 50 and 55 % duty, every corner, after the loop has settled); the same bench at 45 and 55 % at the crossings (``make crossings``); the downconvert bench at 45 and 55 % at tt (``make duty-chain``, generated into Recorded runs, Clock duty on the whole chain); the mismatch bench with the loop in the LO path.
+   * - G2
+     - The datasheet said that a skew between CLK_P and CLK_N appears as quadrature error. It is the duty of the differential clock that does, and CLK_N 50 ps late gave only 0.14 deg.
+     - minor
+     - The pin description is corrected, and the operating conditions state the clock's duty range (45 to 55 %), skew, source impedance and edges.
+     - Datasheet, sections Pins, Operating conditions and Clock.
+   * - G3
+     - ``iceiq.bench.blocks`` and ``iceiq.bench.downconvert`` imported each other, the stimulus one way and the model fit the other, and the startup and core benches kept their own clocks.
+     - minor
+     - The clock with its duty and skew settings, the tone, AC and idle sources with their source networks, the transient options, the sampler and its holds, and the core's surroundings are in ``iceiq.bench.stimulus``, which imports no bench. The downconvert bench imports the model fit, and the fit imports no bench.
+     - ``tests/test_stimulus.py`` (no bench but the stimulus module writes a clock or tone source, the fit imports no bench, duty and skew settings missing, garbled and out of range, high time, skew and first phase of the clock).
+   * - G4
+     - The core bench loaded each quad output with 1.7 kohm, while the filter's section-1 input resistor at code 011 is 1.5 kohm.
+     - minor
+     - The core bench loads each quad output with 1.5 kohm, as the filter does at code 011.
+     - core_quadrature bench, rows quadrature_error and quadrature_error_duty.
+   * - C4
+     - A duty loop that settles in 3 us would make every core and mismatch transient about ten times longer (about 110 CPU-minutes more) and CI 35 to 40 min.
+     - serious (schedule)
+     - The loop settles from either rail within about 0.5 us. The model's quad fit starts its window 1.5 us after the clock and fails when the quadrature error of the window's two halves differs by more than 0.1 deg.
+     - Rows loop_settling and loop_phase_margin (core_loop bench, settling from both rails at every corner); ``tests/test_stimulus.py`` (a quadrature error drifting by 0.6 deg across the fit window fails, in both directions); run times and CI time in Recorded runs, Run times.
+   * - C5
+     - lo_hold fought the drivers' cross-coupled align pair, with 0.2 to 0.3 mA per chain, 1 to 1.4 mW in all, and a held node 0.2 V off the rail.
+     - serious
+     - The first driver stage is a NOR, and lo_hold cuts the pull-up of the align pair.
+     - Rows lo_hold_time and hold_current (core_hold bench) and core_current, at every corner.
+   * - C7
+     - One control voltage on both the NMOS and PMOS current limits of the receiver leaves no window at slow_cold, where the NMOS needs above about 0.6 V and the PMOS below about 0.48 V.
+     - minor
+     - Both limits are derived through a voltage-to-current stage and mirrors.
+     - Row quadrature_error_duty at slow_cold and at the crossings, with the clock at 45 and 55 % duty.

@@ -3,6 +3,7 @@
 import numpy as np
 
 from . import LO_HZ, MeasurementError
+from .spectrum import window_average
 
 PHASE_TOLERANCE_DEG = 20.0
 
@@ -100,3 +101,43 @@ def differential_quadrature(time, lo_i, lo_ib, lo_q, lo_qb, start, stop, frequen
     error = quadrature_error(time, pair_i, pair_q, start, stop, 0.0, frequency)
     return (error, duty_error(time, pair_i, 0.0, start, stop, frequency),
             duty_error(time, pair_q, 0.0, start, stop, frequency))
+
+
+def cycle_duties(time, value, threshold, start, stop):
+    """Each whole cycle inside the window, rise to next rise, as its end time and its high time
+    in percent of its own period."""
+    rising, falling = crossings(np.asarray(time, dtype=float), np.asarray(value, dtype=float),
+                                threshold)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    ends, duties = [], []
+    for first, second in zip(rising[:-1], rising[1:]):
+        fall = falling[(falling > first) & (falling < second)]
+        if fall.size != 1:
+            raise MeasurementError(f"cycle at {first * 1e9:.2f} ns has {fall.size} falling edges")
+        ends.append(second)
+        duties.append((fall[0] - first) / (second - first) * 100.0)
+    if len(duties) < 2:
+        raise MeasurementError("fewer than two whole cycles inside the window")
+    return np.array(ends), np.array(duties)
+
+
+def window_mean(time, value, start, stop):
+    """Time average of value over [start, stop], by the trapezoid rule on the solver's own steps."""
+    return window_average(time, np.asarray(value, dtype=float), 0.0, start, stop).real
+
+
+def transition_times(time, value, low, high, start, stop):
+    """Longest rise from low to high and longest fall from high to low inside the window."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not low < high:
+        raise MeasurementError("the low level must lie below the high level")
+    low_rise, low_fall = crossings(time, value, low)
+    high_rise, high_fall = crossings(time, value, high)
+    rises = [end - low_rise[low_rise < end][-1] for end in high_rise
+             if start <= end <= stop and np.any(low_rise < end)]
+    falls = [end - high_fall[high_fall < end][-1] for end in low_fall
+             if start <= end <= stop and np.any(high_fall < end)]
+    if not rises or not falls:
+        raise MeasurementError("no whole rising and falling edge inside the window")
+    return float(max(rises)), float(max(falls))

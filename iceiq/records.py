@@ -106,14 +106,17 @@ def plot_twotone(folder, path, level="80"):
     plt.close(figure)
 
 
+def error_lines(path):
+    """The last error lines of a command.log, for the record of a failed run."""
+    if not path.is_file():
+        return f"no {path.name}"
+    tail = [line for line in path.read_text().splitlines() if "failed" in line or "rror" in line]
+    return "; ".join(tail[-3:]) or "no error line in command.log"
+
+
 def failure_lines(folder, bench):
-    lines = []
-    for corner in CORNERS:
-        path = Path(folder) / "spec" / bench / corner / "command.log"
-        text = path.read_text() if path.is_file() else "no command.log"
-        tail = [line for line in text.splitlines() if "failed" in line or "rror" in line]
-        lines.append(f"- {corner}: " + ("; ".join(tail[-3:]) or "no error line in command.log"))
-    return "\n".join(lines)
+    return "\n".join(f"- {corner}: " + error_lines(Path(folder) / "spec" / bench / corner / "command.log")
+                     for corner in CORNERS)
 
 
 def replace_section(text, name, body):

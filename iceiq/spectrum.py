@@ -33,8 +33,9 @@ def bin_pair(in_phase, quadrature, bin_index=LOW_IF_BIN, samples=WINDOW_SAMPLES)
     return spectrum[bin_index], spectrum[-bin_index]
 
 
-def complex_amplitude(time, value, frequency, start, stop):
-    """Amplitude of the exp(j 2 pi f t) part of value over [start, stop], which must hold whole cycles."""
+def window_average(time, value, frequency, start, stop):
+    """Mean of value exp(-j 2 pi f t) over [start, stop], which must hold whole cycles, by the
+    trapezoid rule on the solver's own steps, with t the waveform's own time."""
     time = _finite_array(time, "time")
     value = _finite_array(value, "value", dtype=complex)
     if time.size != value.size:
@@ -51,9 +52,13 @@ def complex_amplitude(time, value, frequency, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     ends = np.interp([start, stop], time, value.real) + 1j * np.interp([start, stop], time, value.imag)
     samples = np.concatenate(([ends[0]], value[inside], [ends[1]]))
-    integrand = samples * np.exp(-2j * np.pi * frequency * (grid - start))
-    integral = np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(grid))
-    return abs(integral) / (stop - start)
+    integrand = samples * np.exp(-2j * np.pi * frequency * grid)
+    return complex(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def complex_amplitude(time, value, frequency, start, stop):
+    """Amplitude of the exp(j 2 pi f t) part of value over [start, stop], which must hold whole cycles."""
+    return abs(window_average(time, value, frequency, start, stop))
 
 
 def tone_amplitude(time, value, frequency, start, stop):

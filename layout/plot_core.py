@@ -10,7 +10,8 @@ except ImportError:
 LAYOUT = Path("build/gds/iq_core.gds")
 PICTURE = Path("doc/iq_core_layout.png")
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (128, 0)}
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (31, 0), (36, 0), (50, 0), (128, 0)}
+WIDTH = 1600
 
 if not LAYOUT.is_file():
     sys.exit(f"{LAYOUT}: missing, run make layout first")
@@ -25,6 +26,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
+box = view.active_cellview().cell.dbbox()
 PICTURE.parent.mkdir(parents=True, exist_ok=True)
-view.save_image(str(PICTURE), 1600, 560)
+view.save_image(str(PICTURE), WIDTH, round(WIDTH * box.height() / box.width()) + 40)
 print(f"wrote {PICTURE}")

@@ -45,12 +45,17 @@ class FakeRun:
         return ""
 
 
-def divider_text(ib_lead):
-    time = np.linspace(0, core_quadrature.STOP_S, 6001)
-    columns = [time, square(0, time), square(ib_lead, time), square(90, time),
-               square(270, time)]
+def divider_text(ib_lead, late_ib_lead=None):
+    """Gates, clkout and supply current; the ib lead moves to late_ib_lead halfway through
+    the window."""
+    time = np.linspace(0, core_quadrature.STOP_S + 2e-9, 20001)
+    middle = core_quadrature.SETTLED_S + core_quadrature.WINDOW_S / 2
+    lead = np.where(time < middle, ib_lead, ib_lead if late_ib_lead is None else late_ib_lead)
+    columns = [time, square(0, time), square(lead, time), square(90, time), square(270, time),
+               square(0, time), np.full_like(time, -0.3e-3)]
     rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
-    return "time v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb)\n" + rows + "\n"
+    return ("time v(xcore.lo_i) v(xcore.lo_ib) v(xcore.lo_q) v(xcore.lo_qb) v(clkout) i(vdd)\n"
+            + rows + "\n")
 
 
 def test_core_bench_takes_the_differential_pairs(tmp_path):
@@ -58,6 +63,20 @@ def test_core_bench_takes_the_differential_pairs(tmp_path):
     error, duty_i, duty_q = core_quadrature.gate_errors(FakeRun(tmp_path, divider_text(183)))
     assert error == pytest.approx(-1.5, abs=0.3)
     assert abs(duty_i) < 0.1 and abs(duty_q) < 0.1
+
+
+def test_core_bench_reads_the_supply_current(tmp_path):
+    run = FakeRun(tmp_path, divider_text(180))
+    wave = core_quadrature.gate_run(run)
+    assert np.allclose(wave["supply"], 0.3e-3)
+
+
+def test_core_bench_fails_on_an_unsettled_loop(tmp_path):
+    # the I pair moves by 0.5 deg inside the window
+    with pytest.raises(MeasurementError):
+        core_quadrature.gate_errors(FakeRun(tmp_path, divider_text(180, 181)))
+    with pytest.raises(MeasurementError):
+        core_quadrature.gate_errors(FakeRun(tmp_path, divider_text(181, 180)))
 
 
 def test_core_bench_fails_on_a_garbled_table(tmp_path):

@@ -11,12 +11,16 @@ from ..lo import differential_quadrature
 from ..spectrum import tone_amplitude
 from ..table import read_table
 from .filter_ac import control, negative_frequency, netlist, set_code
-from .stimulus import MAX_STEP, TRAN_OPTIONS, core_surroundings, running_clock, tone_source
+from .stimulus import (MAX_STEP, TRAN_OPTIONS, chosen_clock, clock_input, core_surroundings,
+                       if_input, tone_source)
 
 # whole periods of the IF, the LO and 1.625 MHz
 QUAD_WINDOW_S = 1 / LOW_IF_HZ
-QUAD_SETTLE_S = 0.3e-6
+# The duty loop starts from a rail and settles within about 0.5 us, so the window starts
+# three times later, and the LO check fails a window whose halves still disagree.
+QUAD_SETTLE_S = 1.5e-6
 QUAD_TAIL_S = 5e-9
+SETTLED_DEG = 0.1
 FIT_SWEEP = "ac lin 281 0.6e6 3.4e6"
 GATES = ("lo_i", "lo_ib", "lo_q", "lo_qb")
 
@@ -63,14 +67,8 @@ xcore clk_p clk_n if_p if_n ip in qp qn ibias lo_hold clkout vdd 0 iq_core
 {core_surroundings()}
 
 * clock and IF as in the downconvert bench
-{running_clock(run.vdd, stop)}
-rclkp cp clk_p 50
-rclkn cn clk_n 50
-{tone_source(WANTED_HZ)}
-rsp sp ap 50
-rsn sn an 50
-cacp ap if_p 100p
-cacn an if_n 100p
+{clock_input(chosen_clock(run.vdd, stop))}
+{if_input(tone_source(WANTED_HZ))}
 
 * routing to the filter
 {wires}
@@ -103,8 +101,19 @@ def quad_run(run, load_ohms, label, header):
     source = tone_amplitude(time, (wave["source_n"] - wave["source_p"]) / 2, WANTED_HZ, start, stop)
     currents = [tone_amplitude(time, (wave[p] - wave[n]) / 2, LOW_IF_HZ, start, stop) / pin
                 for p, n in (("ip", "in"), ("qp", "qn"))]
-    lo = differential_quadrature(time, *(wave[gate] for gate in GATES), start, stop, LO_HZ)
+    lo = settled_lo(time, [wave[gate] for gate in GATES], start, stop)
     return dict(currents=currents, input_ohms=pin / source, lo=lo)
+
+
+def settled_lo(time, gates, start, stop):
+    """Quadrature and duty errors over the window, once both its halves agree on the error."""
+    middle = (start + stop) / 2
+    first = differential_quadrature(time, *gates, start, middle, LO_HZ)[0]
+    second = differential_quadrature(time, *gates, middle, stop, LO_HZ)[0]
+    if abs(second - first) > SETTLED_DEG:
+        raise MeasurementError(f"LO quadrature error moved from {first:+.3f} to {second:+.3f} deg "
+                               "across the fit window: the duty loop has not settled")
+    return differential_quadrature(time, *gates, start, stop, LO_HZ)
 
 
 def quad_fit(run, code, header=None):

@@ -1,81 +1,85 @@
-"""Core bench: LO quadrature and duty at the quad gates of iq_core alone.
+"""Core bench: LO quadrature and duty at the quad gates of iq_core alone, once its duty loop
+has settled, with the core's supply current and the swing of its logic clock.
 
 python3 -m iceiq.bench.core_quadrature, started by signoff once per corner."""
 
+import dataclasses
 import sys
 
-from .. import CLOCK_HZ, MeasurementError
-from ..lo import differential_quadrature
+import numpy as np
+
+from .. import MeasurementError
+from ..lo import differential_quadrature, transition_times, window_mean
 from ..ngspice import Run
-from ..table import read_table
-from .stimulus import core_surroundings
+from .core_deck import GATES, LO_PERIOD, SETTLED_S, core_deck, read_core
+from .loop_supply import core_text, split_supply
+from .stimulus import chosen_clock
 
-STOP_S = 0.3e-6
-WINDOW_S = 0.15e-6
-EDGE_S = 100e-12
-SOURCE_OHM = 50
-FILTER_INPUT_OHM = 1.7e3
-GATES = ("lo_i", "lo_ib", "lo_q", "lo_qb")
+WINDOW_S = 10 * LO_PERIOD
+STOP_S = SETTLED_S + WINDOW_S
+NETS = GATES + ("clkout",)
+# the two halves of the window must agree this well, or the loop was still moving
+SETTLED_DEG = 0.1
 
 
-def deck():
-    period = 1 / CLOCK_HZ
-    high = period / 2 - EDGE_S
-    nodes = " ".join(f"v(xcore.{gate})" for gate in GATES)
-    return f"""
-vdd vdd 0 {{vdd}}
-vcm vcm 0 {{vdd/4}}
-xcore clkp clkn ifp ifn ip in qp qn ibias lo_hold clkout vdd 0 iq_core
-{core_surroundings()}
+def gate_run(run, loop_supply=False):
+    run.simulate("core_quadrature", core_deck(STOP_S, chosen_clock(run.vdd, STOP_S), NETS,
+                                              "gates.txt", loop_supply=loop_supply))
+    return read_core(run.folder / "gates.txt", NETS, loop_supply)
 
-* clock from 50 ohm
-vclkp clkp_source 0 pulse(0 {{vdd}} 0 {EDGE_S:.3e} {EDGE_S:.3e} {high:.6e} {period:.6e})
-vclkn clkn_source 0 pulse({{vdd}} 0 0 {EDGE_S:.3e} {EDGE_S:.3e} {high:.6e} {period:.6e})
-rclkp clkp_source clkp {SOURCE_OHM}
-rclkn clkn_source clkn {SOURCE_OHM}
 
-* idle 100 ohm differential IF source
-rifp ifp vcm {SOURCE_OHM}
-rifn ifn vcm {SOURCE_OHM}
+def loop_supply_run(run):
+    """A copy of the netlist with the receivers and the duty loop on vdd_loop."""
+    path = run.folder / "iq_core_loop_supply.spice"
+    path.write_text(split_supply(run.netlist.read_text(), core_text()))
+    return dataclasses.replace(run, netlist=path)
 
-* filter input resistors
-rip ip vcm {FILTER_INPUT_OHM:g}
-rin in vcm {FILTER_INPUT_OHM:g}
-rqp qp vcm {FILTER_INPUT_OHM:g}
-rqn qn vcm {FILTER_INPUT_OHM:g}
 
-.option method=gear reltol=1e-4
-.save {nodes}
-.tran 10p {STOP_S:.6e} 0 20p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata gates.txt {nodes}
-.endc
-"""
+def window_errors(wave, start, stop):
+    return differential_quadrature(wave["time"], *(wave[gate] for gate in GATES), start, stop)
+
+
+def settled_errors(wave):
+    """Quadrature and duty errors over the window, after checking that both halves agree."""
+    middle = SETTLED_S + WINDOW_S / 2
+    early = window_errors(wave, SETTLED_S, middle)[0]
+    late = window_errors(wave, middle, STOP_S)[0]
+    if abs(early - late) > SETTLED_DEG:
+        raise MeasurementError(f"quadrature error moves from {early:+.3f} to {late:+.3f} deg "
+                               "inside the window: the duty loop has not settled")
+    return window_errors(wave, SETTLED_S, STOP_S)
 
 
 def gate_errors(run):
-    """Quadrature error and duty errors of both gate pairs, from one short transient."""
-    run.simulate("core_quadrature", deck())
-    wave = read_table(run.folder / "gates.txt", ("time",) + GATES)
-    return differential_quadrature(wave["time"].real, *(wave[gate].real for gate in GATES),
-                                   STOP_S - WINDOW_S, STOP_S)
+    """Quadrature error and duty errors of both gate pairs, once the duty loop has settled."""
+    return settled_errors(gate_run(run))
 
 
 def main():
     try:
         run = Run.from_environment()
-        error, duty_i, duty_q = gate_errors(run)
+        wave = gate_run(loop_supply_run(run), loop_supply=True)
+        error, duty_i, duty_q = settled_errors(wave)
+        loop = window_mean(wave["time"], wave["loop_supply"], SETTLED_S, STOP_S)
+        supply = window_mean(wave["time"], wave["supply"], SETTLED_S, STOP_S) + loop
+        window = (wave["time"] >= SETTLED_S) & (wave["time"] <= STOP_S)
+        swing = np.ptp(wave["clkout"][window]) / run.vdd * 100
+        edge = max(max(transition_times(wave["time"], wave[gate], 0.1 * run.vdd, 0.9 * run.vdd,
+                                        SETTLED_S, STOP_S)) for gate in GATES)
     except MeasurementError as error:
         print(f"core quadrature bench failed: {error}", file=sys.stderr)
         return 1
 
+    print(f"{run.netlist_kind()}, figures from {SETTLED_S * 1e6:.2f} to {STOP_S * 1e6:.3f} us")
     print(f"Q leads I by {90 + error:.3f} deg at the quad gates")
     print(f"quad_error_deg = {abs(error):.4f}")
     print(f"duty_i_pct = {duty_i:+.3f}")
     print(f"duty_q_pct = {duty_q:+.3f}")
+    print(f"supply_ma = {supply * 1e3:.4f}")
+    print("of which the clock receivers and the duty loop, on a supply of their own:")
+    print(f"loop_supply_ma = {loop * 1e3:.4f}")
+    print(f"clkout_swing_pct = {swing:.2f}")
+    print(f"gate_edge_ps = {edge * 1e12:.1f}")
     return 0
 
 

@@ -15,8 +15,9 @@ from ..spectrum import bin_pair, conversion_gain_db, image_rejection_db, tone_am
 from ..table import read_table
 from .blocks import fit_model
 from .filter_ac import production_trim
-from .stimulus import (MAX_STEP, TRAN_OPTIONS, code_sources, running_clock, sample_times,
-                       sampler, tone_source)
+from .stimulus import (MAX_STEP, TRAN_OPTIONS, ac_source, chosen_clock, clock_duty, clock_input,
+                       clock_skew, code_sources, held_clock, if_input, sample_times, sampler,
+                       tone_source)
 
 SETTLE_S = 5.0e-6
 TAIL_S = 0.3e-6
@@ -50,16 +51,10 @@ rref vdd iref 1meg
 {dut(model)}
 
 * clock from 50 ohm, 100 ps edges
-{clock}
-rclkp cp clk_p 50
-rclkn cn clk_n 50
+{clock_input(clock)}
 
 * IF from a 100 ohm differential source, AC-coupled
-{source}
-rsp sp ap 50
-rsn sn an 50
-cacp ap if_p 100p
-cacn an if_n 100p
+{if_input(source)}
 
 * 13 MHz sampling switches and 1 pF holds on every output
 {sampler(vdd, SETTLE_S - WINDOW_S / 2)}
@@ -71,7 +66,7 @@ def transient(run, code, frequency, label, model=None, header=None):
     window_end = SETTLE_S + WINDOW_S
     stop = window_end + TAIL_S
     nodes = "" if model else " ".join(f"v({node})" for node in LO_NODES)
-    body = circuit(code, run.vdd, running_clock(run.vdd, window_end), tone_source(frequency),
+    body = circuit(code, run.vdd, chosen_clock(run.vdd, window_end), tone_source(frequency),
                    model)
     body += f"""
 .option {TRAN_OPTIONS}
@@ -114,9 +109,7 @@ def check_lo(wave, start):
 
 def noise_density(run, code):
     """Output noise at 1.625 MHz with the clock held, so the mixer stays in one phase."""
-    clock = f"vclkp cp 0 dc {run.vdd:g}\nvclkn cn 0 dc 0"
-    source = "vsp sp 0 dc 0 ac 0.5\nvsn sn 0 dc 0 ac 0.5 180"
-    body = circuit(code, run.vdd, clock, source) + """
+    body = circuit(code, run.vdd, held_clock(run.vdd), ac_source()) + """
 .control
 noise v(out_ip,out_in) vsp lin 1 1.625e6 1.625e6
 setplot noise1
@@ -137,11 +130,12 @@ echo "output noise density $&density V/rtHz"
 def tone_figures(waves, source):
     """Gain, image rejection and supply currents from the wanted and image transients."""
     early = SETTLE_S - WINDOW_S / 2
-    results = {}
+    results, lo = {}, {}
     for label, frequency in (("wanted", WANTED_HZ), ("image", IMAGE_HZ)):
         wave = waves[label]
         if "lo_i" in wave:
-            error, duty_i, duty_q = check_lo(wave, SETTLE_S)
+            lo[label] = check_lo(wave, SETTLE_S)
+            error, duty_i, duty_q = lo[label]
             print(f"{source}, {label} run: LO in quadrature through the window, "
                   f"error {error:+.3f} deg, duty error {duty_i:+.3f} % (I pair) and "
                   f"{duty_q:+.3f} % (Q pair)")
@@ -173,7 +167,7 @@ def tone_figures(waves, source):
         print(f"{source}: supply {supply * 1e3:.3f} mA with the clock running, "
               f"{held * 1e3:.3f} mA held")
     return dict(gain=gain, irr=irr, supply=supply, lo_current=supply - held,
-                wanted_gain=abs(wanted["bins"][0]) / wanted["amplitude"])
+                wanted_gain=abs(wanted["bins"][0]) / wanted["amplitude"], lo=lo.get("wanted"))
 
 
 def model_tones(run, code):
@@ -196,10 +190,18 @@ def describe_fit(fitted):
               f"residual {section.residual * 100:.2f} %, cubic {fitted.cubics[number - 1].cubic:+.4f} /V2")
 
 
+def describe_clock(duty, skew):
+    return (f"clock from 50 ohm with 0.1 ns edges, CLK_P high for {duty:g} % of the period at half "
+            f"supply, CLK_N its complement delayed by {skew:g} ps")
+
+
 def main():
     try:
         run = Run.from_environment()
-        source = run.netlist_kind()
+        duty, skew = clock_duty(), clock_skew()
+        kind = run.netlist_kind()
+        source = f"{kind}, clock duty {duty:g} %"
+        print(describe_clock(duty, skew))
         trimmed = production_trim(run)
         print(f"code {trimmed.code:03b} chosen at 27 C, residue there {trimmed.error_pct:+.2f} %")
 
@@ -218,14 +220,21 @@ def main():
         print(f"downconvert bench failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"noise is an estimate from .noise with the mixer held in one phase ({source})")
-    print(f"gain_db, irr_db, power_mw, lo_current_ma and input_noise_nv: transistors ({source}); "
-          "model_error_db: the model's gain less theirs")
+    print(f"noise is an estimate from .noise with the mixer held in one phase ({kind})")
+    print(f"gain_db, irr_db, power_mw, lo_current_ma, input_noise_nv and the LO's errors of the "
+          f"wanted run: transistors ({source}); model_error_db: the model's gain less theirs, "
+          "the model fitted on block runs at the same clock")
+    print(f"clock_duty_pct = {duty:.3f}")
+    print(f"clock_skew_ps = {skew:.3f}")
     print(f"gain_db = {result['gain']:.3f}")
     print(f"irr_db = {result['irr']:.3f}")
     print(f"power_mw = {result['supply'] * run.vdd * 1e3:.4f}")
     print(f"lo_current_ma = {result['lo_current'] * 1e3:.4f}")
     print(f"input_noise_nv = {input_noise * 1e9:.3f}")
+    error, duty_i, duty_q = result["lo"]
+    print(f"lo_error_deg = {error:.4f}")
+    print(f"lo_duty_i_pct = {duty_i:.4f}")
+    print(f"lo_duty_q_pct = {duty_q:.4f}")
     print(f"model_gain_db = {model['gain']:.3f}")
     print(f"model_irr_db = {model['irr']:.3f}")
     print(f"model_error_db = {model['gain'] - result['gain']:.3f}")

@@ -1,4 +1,5 @@
-"""Mismatch bench: image rejection of one sample from the filter's AC and the LO quadrature.
+"""Mismatch bench: image rejection of one sample from the filter's AC and the LO quadrature,
+with the core's duty loop in the LO path.
 
 python3 -m iceiq.bench.mismatch, started by signoff once per mismatch sample."""
 
@@ -44,6 +45,8 @@ def main():
     print(f"filter image rejection {20 * np.log10(wanted / image):.2f} dB, "
           f"LO quadrature error {error_deg:+.3f} deg, duty error {duty_i:+.3f} % (I pair) "
           f"and {duty_q:+.3f} % (Q pair)")
+    print("the LO errors come from the core's gate transient with its duty loop included, "
+          "taken once the loop has settled")
     print(f"lo_error_deg = {error_deg:.4f}")
     print(f"duty_i_pct = {duty_i:.4f}")
     print(f"duty_q_pct = {duty_q:.4f}")

@@ -16,7 +16,7 @@ from ..trim import CODES
 from .blocks import filter_sweeps, fit_model, quad_fit
 from .downconvert import circuit, model_library, tone_figures, transient
 from .filter_ac import production_trim
-from .stimulus import TRAN_OPTIONS, running_clock
+from .stimulus import MAX_STEP, TRAN_OPTIONS, chosen_clock, two_tone_source
 
 TEMPS = (-40.0, 27.0, 85.0)
 
@@ -70,24 +70,15 @@ def record_irr(run):
             print(f"irr_{temperature_label(temp)}_c{code} = {results[code]:.3f}")
 
 
-def two_tones(level):
-    """Two equal tones, each of level peak at the pins' source, in place of one tone source."""
-    half = level / 2
-    first, second = (LO_HZ + offset for offset in TONE_OFFSETS_HZ)
-    return (f"vsp sp spb dc 0 sin(0 {half:g} {first:.6e})\n"
-            f"vspb spb 0 dc 0 sin(0 {half:g} {second:.6e})\n"
-            f"vsn sn snb dc 0 sin(0 {-half:g} {first:.6e})\n"
-            f"vsnb snb 0 dc 0 sin(0 {-half:g} {second:.6e})")
-
-
 def twotone_run(run, code, parameters, level, label):
     start = TWOTONE_SETTLE_S
     stop = start + TWOTONE_WINDOW_S
-    body = circuit(code, run.vdd, running_clock(run.vdd, stop), two_tones(level), parameters)
+    tones = two_tone_source(level, *(LO_HZ + offset for offset in TONE_OFFSETS_HZ))
+    body = circuit(code, run.vdd, chosen_clock(run.vdd, stop), tones, parameters)
     body += f"""
 .option {TRAN_OPTIONS}
 .save v(if_p) v(if_n) v(out_ip) v(out_in) v(out_qp) v(out_qn)
-.tran 1n {stop + 5e-9:.6e} 0 1n
+.tran {MAX_STEP} {stop + 5e-9:.6e} 0 {MAX_STEP}
 .control
 {model_library()}set wr_singlescale
 set wr_vecnames

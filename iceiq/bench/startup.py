@@ -12,6 +12,8 @@ from ..lo import quadrature_error
 from ..loop import settling_time
 from ..ngspice import Run
 from ..table import read_table
+from .stimulus import (RAMP_MAX_STEP, RAMP_TRAN_OPTIONS, chosen_clock, clock_input, holds, if_input,
+                       quiet_source)
 
 RAMP_END_S = 1e-6
 LIMIT_S = 5e-6
@@ -24,6 +26,7 @@ CM_WINDOW = 0.08
 FINAL_S = 100e-9
 DRIFT_SHARE = 0.2
 STARTS = ("zero", "preset")
+CLOCK_TAIL_CYCLES = 10
 OUTPUTS = ("s1i", "s1q", "s2i", "s2q")
 COLUMNS = ("time", "lo_i", "lo_q") + OUTPUTS
 FILTER_OUTPUTS = ("s1ip", "s1in", "s1qp", "s1qn")
@@ -92,29 +95,20 @@ def settled_early(table, vdd):
     return moments
 
 
-def start_deck(start, stop, label):
-    high = 1 / CLOCK_HZ / 2 - 100e-12
-    period = 1 / CLOCK_HZ
+def start_deck(start, stop, label, vdd):
+    # the clock runs on past the end, as a free-running source would
+    clock = chosen_clock(vdd, stop + CLOCK_TAIL_CYCLES / CLOCK_HZ)
     body = f"""
 vdd vdd 0 pwl(0 0 {RAMP_END_S:.6e} {{vdd}})
-vclkp cp 0 pulse(0 {{vdd}} 0 100p 100p {high:.6e} {period:.6e})
-vclkn cn 0 pulse({{vdd}} 0 0 100p 100p {high:.6e} {period:.6e})
 
 xdut vdd 0 clk_p clk_n if_p if_n iref 0 vdd vdd oip oin oqp oqn iq_downconverter
-rclkp cp clk_p 50
-rclkn cn clk_n 50
+{clock_input(clock)}
 iref vdd iref dc 20u
 rref vdd iref 1meg
-cifp if_p sp 100p
-cifn if_n sn 100p
-rifp sp 0 50
-rifn sn 0 50
+{if_input(quiet_source())}
 
 * sampling holds
-xholdip oip 0 cap_cmim w=25.8u l=25.8u
-xholdin oin 0 cap_cmim w=25.8u l=25.8u
-xholdqp oqp 0 cap_cmim w=25.8u l=25.8u
-xholdqn oqn 0 cap_cmim w=25.8u l=25.8u
+{holds("o")}
 """
     if start == "preset":
         # An .ic on these nodes does not hold them once the supply ramp starts, so switches do.
@@ -131,9 +125,9 @@ vhold hold 0 pwl(0 1 {RAMP_END_S - 1e-9:.6e} 1 {RAMP_END_S:.6e} 0)
              + [f"v(xdut.xfilter.{name})" for name in FILTER_OUTPUTS]
              + [f"v({name})" for name in HOLD_OUTPUTS])
     body += f"""
-.option method=gear reltol=1e-3
+.option {RAMP_TRAN_OPTIONS}
 .save {" ".join(saved)}
-.tran 1n {stop:.6e} 0 1n uic
+.tran {RAMP_MAX_STEP} {stop:.6e} 0 {RAMP_MAX_STEP} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -156,7 +150,7 @@ def read_start(path):
 
 def simulate(run, start, stop):
     label = f"{start}_{stop * 1e6:.1f}us".replace(".", "p")
-    run.simulate(label, start_deck(start, stop, label),
+    run.simulate(label, start_deck(start, stop, label, run.vdd),
                  parents=("iq_downconverter", "cb_filter"))
     return read_start(run.folder / f"{label}.txt")
 

@@ -1,12 +1,12 @@
 # iceiqdownconverter
 
-iceiqdownconverter is a trimmed quadrature IF down-converter IP on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 85 C). A 143 MHz clock is divided into a 71.5 MHz quadrature LO, two passive mixer quads turn a 73.125 MHz IF into a 1.625 MHz low-IF I/Q pair, and a complex active-RC bandpass filter passes +1.625 MHz and rejects the image at -1.625 MHz. Three static pins trim the filter's centre frequency. The outputs are meant for a 13 MHz discrete-time sigma-delta converter.
+iceiqdownconverter is a trimmed quadrature IF down-converter IP on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 85 C). A 143 MHz clock, its duty corrected by a receiver with a duty loop, is divided into a 71.5 MHz quadrature LO, two passive mixer quads turn a 73.125 MHz IF into a 1.625 MHz low-IF I/Q pair, and a complex active-RC bandpass filter passes +1.625 MHz and rejects the image at -1.625 MHz. Three static pins trim the filter's centre frequency. The outputs are meant for a 13 MHz discrete-time sigma-delta converter.
 
 ```
- CLK_P/N 143 MHz ─► lo_divider (/2) ─► lo_driver x4 ─► LO_I, LO_IB, LO_Q, LO_QB (71.5 MHz)
-                                                              │
- IF_P/N 73.125 MHz ─┬─► mixer_quad (I) ─► I± ─┐               │
-                    └─► mixer_quad (Q) ─► Q± ─┤   (iq_core: divider, drivers and both quads)
+ CLK_P/N 143 MHz ─► clock_receiver x2, duty loop ─► lo_divider (/2) ─► lo_driver x4 ─► LO_I, LO_IB, LO_Q, LO_QB (71.5 MHz)
+                                                                                             │
+ IF_P/N 73.125 MHz ─┬─► mixer_quad (I) ─► I± ─┐                                              │
+                    └─► mixer_quad (Q) ─► Q± ─┤   (iq_core: receivers, duty loop, divider, drivers and both quads, drawn)
                                               ▼
  TRIM2..0 ─────────────► cb_filter: section 1 (2 OTAs, 80 pF) ─► section 2 (2 OTAs, 20 pF) ─► OUT_IP/IN, OUT_QP/QN
  IREF 20 uA ─► bias_tree ─► OTA bias, VCM 0.30 V
@@ -17,7 +17,7 @@ iceiqdownconverter is a trimmed quadrature IF down-converter IP on IHP SG13G2 (s
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| CLK_P, CLK_N | input | 143 MHz complementary full-swing clock |
+| CLK_P, CLK_N | input | 143 MHz complementary full-swing clock, 45 to 55 % duty; a clock receiver in the core corrects the duty of the differential clock, on which the LO's quadrature rests |
 | IF_P, IF_N | input | IF input, AC-coupled; biased inside at a quarter of VDD through 4 kohm per pin, so a coupling capacitor of up to 100 pF settles within the start-up time |
 | IREF | input | 20 uA sunk into a diode-connected NMOS |
 | TRIM2, TRIM1, TRIM0 | input | static CMOS trim code; 011 puts the centre on 1.625 MHz at the typical corner, and each code step scales every filter conductance by 6.5 % |
@@ -80,10 +80,10 @@ The project needs KLayout, Magic and Netgen, OpenVAF, ngspice 45 with the IHP SG
 | cells/ | one SPICE subcircuit file per block, with the reason for each size beside the device |
 | benches/ | ngspice decks of the stability and Ron benches |
 | layout/ | the KLayout script that draws iq_core from the kit's PCells, and its plot |
-| crossings/ | the configuration of the crossings, run by `make crossings` outside CI |
+| crossings/ | the configurations of the crossings of the whole circuit and of the core, and their corners, run by `make crossings` outside CI |
 | records/ | the configuration of the model's records, run by `make record-irr` and `make record-twotone` outside CI |
 | models/ | the Verilog-A behavioural model |
-| iceiq/ | measurement, trim, the model's parameter fits, the table of results and the command benches (downconvert, trim, mismatch, startup, model_irr, core_quadrature, records), in Python |
+| iceiq/ | measurement, trim, the model's parameter fits, the table of results, the record of the chain at other clock duties, and the command benches (downconvert, trim, mismatch, startup, model_irr, records, and the core's core_quadrature, core_loop and core_hold), in Python |
 | tests/ | pytest tests of the package and the model, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked specification rows and the pending list |
+| signoff/ | the sign-off configurations of the whole circuit and of the drawn core, the locked specification rows and the pending list |
 | doc/ | design review, design failures and recorded runs |

@@ -1,12 +1,12 @@
 # iq_downconverter datasheet
 
-iq_downconverter is a trimmed quadrature IF down-converter for IHP SG13G2 (sg13_lv devices only). It takes a 73.125 MHz IF and a 143 MHz complementary clock, divides the clock into a 71.5 MHz quadrature LO, mixes the IF in two passive quads, and passes the resulting 1.625 MHz low-IF I/Q pair through a complex active-RC bandpass filter. The filter passes +1.625 MHz and rejects the image, which lands at -1.625 MHz. Three static pins trim the filter's centre frequency. The outputs are meant for a 13 MHz discrete-time sigma-delta converter with a sampling load of 1 pF per output.
+iq_downconverter is a trimmed quadrature IF down-converter for IHP SG13G2 (sg13_lv devices only). It takes a 73.125 MHz IF and a 143 MHz complementary clock, corrects the clock's duty, divides the clock into a 71.5 MHz quadrature LO, mixes the IF in two passive quads, and passes the resulting 1.625 MHz low-IF I/Q pair through a complex active-RC bandpass filter. The filter passes +1.625 MHz and rejects the image, which lands at -1.625 MHz. Three static pins trim the filter's centre frequency. The outputs are meant for a 13 MHz discrete-time sigma-delta converter with a sampling load of 1 pF per output.
 
 ```
- CLK_P/N 143 MHz ─► lo_divider (/2) ─► lo_driver x4 ─► LO_I, LO_IB, LO_Q, LO_QB (71.5 MHz)
-                                                              │
- IF_P/N 73.125 MHz ─┬─► mixer_quad (I) ─► I± ─┐               │
-                    └─► mixer_quad (Q) ─► Q± ─┤   (iq_core: divider, drivers and both quads, drawn)
+ CLK_P/N 143 MHz ─► clock receiver, duty loop ─► lo_divider (/2) ─► lo_driver x4 ─► LO_I, LO_IB, LO_Q, LO_QB (71.5 MHz)
+                                                                                           │
+ IF_P/N 73.125 MHz ─┬─► mixer_quad (I) ─► I± ─┐                                            │
+                    └─► mixer_quad (Q) ─► Q± ─┤   (iq_core: receiver, divider, drivers and both quads, drawn)
                                               ▼
  TRIM2..0 ─────────────► cb_filter: section 1 (2 OTAs, 80 pF) ─► section 2 (2 OTAs, 20 pF) ─► OUT_IP/IN, OUT_QP/QN
  IREF 20 uA ─► bias_tree ─► OTA bias, VCM 0.30 V
@@ -19,7 +19,7 @@ LO_Q leads LO_I by a quarter of the LO period, so an IF above the LO comes out a
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| CLK_P, CLK_N | input | 143 MHz complementary full-swing clock. Its two phases clock the divider's two latches, so a skew between them appears as LO quadrature error. |
+| CLK_P, CLK_N | input | 143 MHz complementary full-swing clock. The divider's two latches are transparent on opposite phases, so the duty of the differential clock sets the LO's quadrature, and a clock receiver in the core corrects it. A skew between the pins moves both latches alike and hardly matters. |
 | IF_P, IF_N | input | IF input, AC-coupled. Each pin is biased inside at a quarter of VDD through 4 kohm, so a coupling capacitor of up to 100 pF settles within the start-up time. |
 | IREF | input | 20 uA sunk into a diode-connected NMOS |
 | TRIM2, TRIM1, TRIM0 | input | static CMOS trim code, 011 by default |
@@ -32,14 +32,23 @@ LO_Q leads LO_I by a quarter of the LO period, so an IF above the LO comes out a
 | Supply VDD | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | -40 | 27 | 85 | C |
 | Clock frequency | | 143 | | MHz |
-| Clock source impedance (each phase), edges | | 50, 0.1 | | ohm, ns |
+| Clock duty (CLK_P high at half supply, share of the period) | 45 | 50 | 55 | % |
+| Skew between CLK_P and CLK_N (either pin late) | | | 50 | ps |
+| Clock source impedance (each phase) | | 50 | | ohm |
+| Clock edges (0 to 100 %) | | 0.1 | | ns |
 | IF frequency | | 73.125 | | MHz |
 | IF source impedance (differential) | | 100 | | ohm |
 | IF level used for the results (differential peak at the source) | | 10 | | mV |
 | IREF | | 20 | | uA |
 | Output load (sampling switch and hold capacitor per output) | | 1 | | pF |
 
-The results are judged at three corners: tt (typical process and passives, 1.2 V, 27 C), slow_cold (ss, high-RC passives, 1.08 V, -40 C) and fast_hot (ff, low-RC passives, 1.32 V, 85 C).
+The results are judged at three corners: tt (typical process and passives, 1.2 V, 27 C), slow_cold (ss, high-RC passives, 1.08 V, -40 C) and fast_hot (ff, low-RC passives, 1.32 V, 85 C). The clock's duty and edges are those that the benches apply, with CLK_N the exact complement of CLK_P unless a skew is set.
+
+## Clock
+
+The LO's quadrature rests on the crossing points of CLK_P and CLK_N lying half a clock period apart, because the divider's two latches are transparent on opposite phases. A duty error of the differential clock moves one latch against the other. Before the duty correction was added, a complementary clock of 52/48 % gave 3.6 deg of quadrature error (core_quadrature bench at tt on the extracted core of commit ab46e53, with the clock changed), about 1.8 deg per percent of duty, and the whole chain at 51/49 % gave 35.25 dB of image rejection against 41.37 dB at 50 % (downconvert bench at tt, extracted core, same commit). A skew moves both latches alike: CLK_N late by 20 and 50 ps gave 0.08 and 0.14 deg in the same core bench.
+
+A clock receiver with duty-cycle correction is therefore placed in the core between the clock pins and the divider. The duty of the internal clocks at the divider is sensed by two equal RC low-passes, and an integrator turns their difference into the control of both receivers, in opposite senses, so that the internal clocks stay complementary and settle at 50 %. A skew between the pins changes the duty of neither internal clock, so the loop leaves it to the divider, which tolerates it. The core's rows judge the quadrature error at the quad gates with the clock at 45, 50 and 55 % duty at every corner, on the extracted core and after the loop has settled, and its bench prints the loop's settling time from both rails.
 
 ## Results
 
@@ -89,7 +98,7 @@ models/iq_downconverter.va is a Verilog-A model with the pins of iq_downconverte
 
 | Parameter | Fitted from |
 |---|---|
-| lo_quadrature_deg, duty_i, duty_q | transient of iq_core into the filter's input resistors, at the quad gates |
+| lo_quadrature_deg, duty_i, duty_q | transient of iq_core into the filter's input resistors, at the quad gates, with the clock of the comparison and a window that starts 1.5 us after the clock, once the duty loop has settled |
 | conversion, rif | the same transient with two load resistances, as a Thevenin source per quad, and the IF pins' current |
 | a1, w1, g1_re, g1_im, a2, w2, g2_re, g2_im | complex AC response of section 1 and of the whole filter at the chosen code, over both signs of frequency, driven through the quads' source resistance |
 | cubic1, cubic2 | DC transfer of each section's OTA in its closed loop, up to about 0.15 V differential at its output |
@@ -104,7 +113,7 @@ The model's image rejection over every code at -40, 27 and 85 C and its in-band 
 
 ## Layout
 
-The LO generator and both mixer quads (iq_core) are drawn by layout/iq_core.py from the kit's PCells, 109.7 by 41.3 um. The eight quad switches are interleaved finger by finger in one common-centroid row with a dummy at each end, and the divider and drivers are drawn as mirrored halves. The filter, its trim arrays and the bias tree are not drawn.
+The clock receiver with its duty loop, the LO generator and both mixer quads (iq_core) are drawn by layout/iq_core.py from the kit's PCells. The eight quad switches are interleaved finger by finger in one common-centroid row with a dummy at each end, and the divider and drivers are drawn as mirrored halves. The filter, its trim arrays and the bias tree are not drawn.
 
 ![Drawn core](iq_core_layout.png)
 
@@ -114,7 +123,7 @@ The mixer and filter follow an earlier CMOS receiver on a 0.35 um process, descr
 
 | Item | Earlier receiver | This IP | Reason |
 |---|---|---|---|
-| LO generation | divide-by-four of 286 MHz (Chapter IV, section III.2) | divide-by-two of a complementary 143 MHz clock, two static latches | The clock the IP receives is halved, and with it the divider's power. Quadrature now rests on the clock's two phases, so the core's own row bounds the quadrature error at the quad gates. |
+| LO generation | divide-by-four of 286 MHz (Chapter IV, section III.2) | divide-by-two of a complementary 143 MHz clock, two static latches behind a duty-corrected clock receiver | The clock the IP receives is halved, and with it the divider's power. Quadrature now rests on the duty of the differential clock, so the receiver corrects it, and the core's own rows bound the quadrature error at the quad gates with the clock at 45, 50 and 55 % duty. |
 | Common mode of the switches and filter | | a quarter of VDD (0.30 V) | At 1.08 V and -40 C the NMOS threshold reaches about 0.6 V, so switches with their channels at mid-rail would not turn on. The OTAs have long-channel PMOS input pairs for that common mode. |
 | Filter capacitors | 18.3 and 34.8 pF (Annex IV, section IV.4) | 80 pF (section 1) and 20 pF (section 2) per side | Section 1's large capacitor keeps its input resistor near 1.5 kohm, about 15 times the switch's on-resistance at slow_cold, and lowers its resistors' noise. |
 | Filter resistors | one trimmed set | every resistor a trim array, damping and cross-coupling predistorted for the OTAs' excess phase | The in-place poles sit on the Butterworth prototype at the typical corner with an OTA GBW near 100 MHz. |

@@ -127,3 +127,57 @@ Fix: the window opens after 15 us, about twenty time constants, and the products
 The transient of iq_core for the quads' fit stopped exactly at the end of its window, and rounding put that end past the last time point, so the fit failed in its first downconvert run.
 
 Fix: the transient runs 5 ns past the window.
+
+## Receiver edges that followed the duty control
+
+The first clock receiver had one plain inverter after its adjustable stage. That stage's output ramps over about 2 ns, so the inverter left edges of 230 to 310 ps at the divider, and their slope moved with the duty control. The divider turned the difference between the two receivers' slopes into 0.6 deg of quadrature error with the clock at 45 and 55 % (core_quadrature bench on the schematic, while the receiver was designed).
+
+Fix: three plain inverters after the adjustable stage, the last sized for the divider's pass gates, the clock buffer, the sense resistor and the clock track, which gives edges near 35 ps whatever the control.
+
+## Adjustable stage with its stack nodes beside the output
+
+An earlier arrangement of the receiver's adjustable stage stopped the startup bench at tt with 'timestep too small' in its start from zero. The cell's comment gives the cause that was found: a stack node between a switch and a current limit dumped its charge onto the stage's output at each edge.
+
+Fix: the switches sit at the rails and the current limits next to the output, so no stack node shares charge with it. The startup bench at tt then started in 0.176 us (`signoff sim signoff/iceiq.toml startup --corner tt`, extracted core).
+
+## Loop gain read through the loop's own distortion
+
+The loop-breaking bench first injected a set of harmonically related tones at duty_ctl in one run. The loop's own distortion of one tone landed on the others and moved their phase by up to 4 deg, so the phase margin depended on which tones were in the set.
+
+Fix: one tone a run, injected after the loop has settled from its rail, one run below and one above the crossover.
+
+## Whole-chain transients stopped by the receiver's slow edge
+
+With the receiver in the core, the whole chain's transients in the downconvert bench stopped with 'timestep too small' shortly after a clock edge, while the receivers' adjustable stages were still switching: the wanted run at tt at 0.693 us, the image run at fast_hot at 0.204 us, and the image run at tt with the clock at 55 % duty at 0.061 us (extracted core). Each time a step of 0.4 ns or more had grown across the flat part of the clock period and landed on the receivers' 2 ns ramp, and Newton's method did not recover as the step was cut. A little of backward Euler's damping in the trapezoidal rule (xmu 0.45 against 0.5) ran through the first point but not the other two, and neither did the default solver in place of KLU.
+
+Fix: the largest step of the whole-chain transients is 0.2 ns, with xmu 0.45 and KLU. Short runs to just past each failing point then passed, and at fast_hot ran faster than with the 1 ns step, because fewer steps were rejected. The startup bench keeps gear with a 1 ns step, which ran through at every corner.
+
+## Receiver cells on the channel wiring
+
+In the first drawing of the receivers, the adjustable stage's output ran beside the wiring of its own channel. The coupling raised the duty loop's gain 2.7 times and its phase margin fell to 37 deg on the extraction.
+
+Fix: compact receiver cells, with the adjustable stage's output kept off the channel wiring.
+
+## Sense nodes coupled to the limit nets
+
+The sense low-passes' output tracks ran beside the nets of the current limits, and the extracted loop rang near 10 MHz.
+
+Fix: shielded sense tracks.
+
+## Supply short when the loop rows grew wider
+
+When the loop's rows were widened, the vdd and vss rails of neighbouring rows met, and LVS found vdd and vss shorted.
+
+Fix: a shared rail at the rows' end, with the loop rows drawn upside down so that like rails face each other.
+
+## Coincident vertical wires
+
+Two vertical wires of different nets were drawn on the same track in one place, and LVS merged the nets.
+
+Fix: every vertical wire of the loop has a track of its own.
+
+## Minor rule errors in the redrawn core
+
+The first DRC runs of the redrawn core found errors of a blocking layer's spacing (1.4 um), shapes off the 10 nm grid and a rail under 1 um wide.
+
+Fix: the script keeps that spacing, snaps every shape to the grid and draws rails 1 um wide.

@@ -70,7 +70,7 @@ The downconvert bench was run at tt, code 011, with its integration method, rela
 | 4 kohm, 100 pF | trap | 1e-4 | 1 ns | 105,494 | 9.204 | 41.30 | 13 min |
 | 4 kohm, 100 pF | gear | 1e-3 | 0.2 ns | 94,896 | 9.253 | 41.32 | 10.7 min |
 
-Gear's gain moves by 0.44 dB over two decades of reltol and has not settled, while trap's moves by 0.02 dB over one. The bench therefore integrates with trap at reltol 1e-3 and a 1 ns largest step. Image rejection moves by no more than 0.2 dB in any of these runs, because I and Q suffer the same error.
+Gear's gain moves by 0.44 dB over two decades of reltol and has not settled, while trap's moves by 0.02 dB over one. The bench therefore integrates with trap at reltol 1e-3 and a 1 ns largest step. Image rejection moves by no more than 0.2 dB in any of these runs, because I and Q suffer the same error. Since the clock receivers were added to the core, a 1 ns step that lands on their slow internal edge can stop the run, so the largest step is now 0.2 ns, with a little damping in the trapezoidal rule (xmu 0.45) and the KLU solver (Design failures, Whole-chain transients stopped by the receiver's slow edge).
 
 ## Run times
 
@@ -122,3 +122,9 @@ The trim, stability and mismatch figures below come from those three benches run
 | fs_cold | -1.55 % | -18.77 % | 3.94 % | 78.1 | 76.6 | 122 to 168 | 41.40 | 0.064 | 0.281 |
 
 Every row holds at every crossing except centre_held_worst at fast_hot_low (4.06 %), which is listed in signoff/pending. There the first stage's four stacked devices have only 0.655 V from tail to ground, and every device sits near its saturation voltage. The divider's static latches toggle in quadrature at both skewed processes at -40 C and 1.08 V, with duty errors of at most 0.018 % in either gate pair, and image rejection is set by the filter at every crossing.
+
+<!-- duty chain: generated -->
+## Clock duty on the whole chain
+
+`make duty-chain` writes this section from the downconvert bench at tt with the clock at 45 and 55 % duty. It has not yet run on the core with its duty correction.
+<!-- end of duty chain -->
