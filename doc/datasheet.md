@@ -19,7 +19,7 @@ LO_Q leads LO_I by a quarter of the LO period, so an IF above the LO comes out a
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| CLK_P, CLK_N | input | 143 MHz complementary full-swing clock. The divider's two latches are transparent on opposite phases, so the duty of the differential clock sets the LO's quadrature, and a clock receiver in the core corrects it. A skew between the pins moves both latches alike and hardly matters. |
+| CLK_P, CLK_N | input | 143 MHz complementary full-swing clock. The divider's two latches are transparent on opposite phases, so the duty of the differential clock sets the LO's quadrature, and a clock receiver in the core corrects it. A skew of up to 50 ps between the pins costs at most 0.58 deg of quadrature. |
 | IF_P, IF_N | input | IF input, AC-coupled. Each pin is biased inside at a quarter of VDD through 4 kohm, so a coupling capacitor of up to 100 pF settles within the start-up time. |
 | IREF | input | 20 uA sunk into a diode-connected NMOS |
 | TRIM2, TRIM1, TRIM0 | input | static CMOS trim code, 011 by default |
@@ -42,38 +42,59 @@ LO_Q leads LO_I by a quarter of the LO period, so an IF above the LO comes out a
 | IREF | | 20 | | uA |
 | Output load (sampling switch and hold capacitor per output) | | 1 | | pF |
 
-The results are judged at three corners: tt (typical process and passives, 1.2 V, 27 C), slow_cold (ss, high-RC passives, 1.08 V, -40 C) and fast_hot (ff, low-RC passives, 1.32 V, 85 C). The clock's duty and edges are those that the benches apply, with CLK_N the exact complement of CLK_P unless a skew is set.
+The results are judged at three corners: tt (typical process and passives, 1.2 V, 27 C), slow_cold (ss, high-RC passives, 1.08 V, -40 C) and fast_hot (ff, low-RC passives, 1.32 V, 85 C). The clock's duty and edges are those that the benches apply, with CLK_N the exact complement of CLK_P unless a skew is set. Duty from 45 to 55 % was run at every corner and at the crossings, and a skew of 50 ps either way at every corner (core on the extraction); only edges of 0.1 ns were run.
 
 ## Clock
 
-The LO's quadrature rests on the crossing points of CLK_P and CLK_N lying half a clock period apart, because the divider's two latches are transparent on opposite phases. A duty error of the differential clock moves one latch against the other. Before the duty correction was added, a complementary clock of 52/48 % gave 3.6 deg of quadrature error (core_quadrature bench at tt on the extracted core of commit ab46e53, with the clock changed), about 1.8 deg per percent of duty, and the whole chain at 51/49 % gave 35.25 dB of image rejection against 41.37 dB at 50 % (downconvert bench at tt, extracted core, same commit). A skew moves both latches alike: CLK_N late by 20 and 50 ps gave 0.08 and 0.14 deg in the same core bench.
+The LO's quadrature rests on the crossing points of CLK_P and CLK_N lying half a clock period apart, because the divider's two latches are transparent on opposite phases, so a duty error of the differential clock moves one latch against the other. On the extracted core without duty correction, a complementary clock of 52/48 % gave 3.6 deg of quadrature error at tt (core_quadrature bench with the clock changed), about 1.8 deg per percent of duty, and the whole chain at 51/49 % gave 35.25 dB of image rejection against 41.37 dB at 50 % (downconvert bench at tt). A skew moves both latches alike, and CLK_N late by 20 and 50 ps gave only 0.08 and 0.14 deg in the same core bench.
 
-A clock receiver with duty-cycle correction is therefore placed in the core between the clock pins and the divider. The duty of the internal clocks at the divider is sensed by two equal RC low-passes, and an integrator turns their difference into the control of both receivers, in opposite senses, so that the internal clocks stay complementary and settle at 50 %. A skew between the pins changes the duty of neither internal clock, so the loop leaves it to the divider, which tolerates it. The core's rows judge the quadrature error at the quad gates with the clock at 45, 50 and 55 % duty at every corner, on the extracted core and after the loop has settled, and its bench prints the loop's settling time from both rails.
+The core therefore places a clock receiver on each pin, ahead of the divider. Each receiver has an adjustable inverter, whose PMOS and NMOS current limits set its rising and falling delays, followed by three plain inverters that give the divider edges near 35 ps. The duty of the two internal clocks is sensed where they drive the divider, by two equal two-section RC low-passes, so the receivers' own asymmetry is corrected too. A folded integrator turns the difference of the low-passes into a control voltage, and a voltage-to-current stage with mirrors sets the four current limits from it, in opposite senses in the two receivers, so the internal clocks stay complementary and settle at 50 %. A skew between the pins changes the duty of neither internal clock, so the loop leaves it to the divider: with CLK_N 50 ps early or late the quadrature error stays at most 0.58 deg at every corner and at 45, 50 and 55 % duty, about 0.4 deg more than without the skew.
+
+| Figure | Value | Rows of the core |
+|---|---|---|
+| Quadrature error at the quad gates, clock at 50 % | 0.027 to 0.065 deg | quadrature_error |
+| Quadrature error at the quad gates, clock at 45 and 55 % | 0.024 to 0.162 deg | quadrature_error_duty |
+| Loop phase margin | 70.6 to 76.9 deg | loop_phase_margin |
+| Loop settling from either rail of its control, duty within 0.1 % | 0.30 to 0.41 us | loop_settling |
+| Supply current of the receivers and loop at tt | 0.132 mA | loop_current |
+| Quadrature error with CLK_N 50 ps early or late, clock at 45, 50 and 55 % | 0.07 to 0.58 deg | none; `make clock-skew` (Recorded runs, Clock skew on the core) |
+| Image rejection of the whole circuit at tt, clock at 45 and 55 % | 41.11 and 41.19 dB | none; `make duty-chain` (Recorded runs, Clock duty on the whole chain) |
+
+The figures of the rows are the extremes over the three corners of the core's sign-off (core_quadrature, core_loop and core_hold benches on the extracted core), in the run named under Results; the last two come from the make targets named, on the extracted core of the same commit. The quadrature error is taken once the loop has settled, and the clock's duty is the share of the period for which CLK_P is above half supply, with CLK_N its exact complement. Over mismatch the loop's own offset counts: in the mismatch bench of the same run (30 samples at tt, 50 % clock, extracted core), the quadrature error at the quad gates reaches 1.04 deg in one sample and 0.89 to 0.91 deg in two more, against at most 0.28 deg before the core had its duty loop (CI run of commit 4399e0c), and the image rejection of the whole circuit falls to 38.1 dB in the worst sample. The core's budget in the iceiqdownconverter architecture (section Clock duty correction) is 1 deg, so this is listed as open in signoff/pending.
 
 ## Results
 
 Every figure in the table comes from a whole sign-off run (`signoff run`), at each of the three corners, with the source of each figure in its own column. Benches that hold iq_core simulate it from its extraction (drawn by layout/iq_core.py, capacitance only) with the filter and bias tree on the schematic. Rows that are not met stand in the table as unmet with their best figure, and in signoff/pending.
 
 <!-- results table: generated -->
-This table is generated by `python3 -m iceiq.results signoff/iceiq.toml signoff/iq_core.toml` from the figures of one run (clean-clone .ci/run of commit 4399e0c, 1397 s). values.csv labels a figure "schematic" as soon as any cell of its bench is on the schematic, so Source is taken from the configuration, and "extracted core" marks a bench that simulates the drawn core from its extraction.
+This table is generated by `python3 -m iceiq.results signoff/iceiq.toml signoff/iq_core.toml` from the figures of one run (clean-clone .ci/run of commit 6651975, 2124 s). values.csv labels a figure "schematic" as soon as any cell of its bench is on the schematic, so Source is taken from the configuration, and "extracted core" marks a bench that simulates the drawn core from its extraction.
 
 | Row | Limit | Min | Typ | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | at least 35 dB | 41.37 | 41.37 | 41.37 | dB | extracted core | met |
-| irr_trimmed | at least 35 dB | 41.04 | 41.37 | 41.51 | dB | extracted core | met |
-| gain | 6 to 12 dB | 9.359 | 9.607 | 9.61 | dB | extracted core | met |
-| power | at most 4 mW | 3.372 | 3.372 | 3.372 | mW | extracted core | met |
-| noise | at most 20 nV/rtHz | 38.38 | 43.53 | 48.77 | nV/rtHz | extracted core | not met (stretch) |
+| function_tt | at least 35 dB | 41.4 | 41.4 | 41.4 | dB | extracted core | met |
+| irr_trimmed | at least 35 dB | 40.91 | 41.4 | 41.41 | dB | extracted core | met |
+| gain | 6 to 12 dB | 9.395 | 9.653 | 9.679 | dB | extracted core | met |
+| power | at most 4 mW | 3.555 | 3.555 | 3.555 | mW | extracted core | met |
+| noise | at most 20 nV/rtHz | 38.27 | 43.3 | 45.27 | nV/rtHz | extracted core | not met (stretch) |
 | centre_trimmed | within 4 % | -1.736 | 0.01 | 3.184 | % | schematic | met |
 | centre_untrimmed | none | -18.85 | 0.01 | 24.37 | % | schematic | measured (stretch) |
-| irr_mismatch | at least 30 dB | 40.9 | 41.37 | 41.47 | dB | extracted core | met |
+| irr_mismatch | at least 30 dB | 38.13 | 40.87 | 41.41 | dB | extracted core | met |
 | pm_diff | at least 55 deg | 70.04 | 75.73 | 82.09 | deg | schematic | met |
 | pm_cm | at least 45 deg | 74.83 | 76.31 | 101.5 | deg | schematic | met |
-| startup | at most 5 us | 0.126 | 0.177 | 0.243 | us | extracted core | met |
-| model_gain | within 0.5 dB | -0.016 | 0.009 | 0.011 | dB | model against extracted core | met |
+| startup | at most 5 us | 0.125 | 0.176 | 0.243 | us | extracted core | met |
+| model_gain | within 0.5 dB | -0.013 | 0.007 | 0.008 | dB | model against extracted core | met |
 | centre_held_worst | at most 4 % | 3.255 | 3.255 | 3.905 | % | schematic | met |
-| model_irr_trimmed | at least 35 dB | 41.02 | 41.34 | 41.45 | dB | model | met |
-| quadrature_error | at most 1 deg | 0.0266 | 0.0437 | 0.0775 | deg | extracted core | met |
+| model_irr_trimmed | at least 35 dB | 41.02 | 41.34 | 41.44 | dB | model | met |
+| quadrature_error | at most 1 deg | 0.0265 | 0.0569 | 0.0647 | deg | extracted core | met |
+| quadrature_error_duty | at most 1 deg | 0.0239 | 0.1619 | 0.1619 | deg | extracted core | met |
+| core_current | at most 0.75 mA | 0.352 | 0.352 | 0.352 | mA | extracted core | met |
+| loop_current | at most 0.15 mA | 0.1322 | 0.1322 | 0.1322 | mA | extracted core | met |
+| clkout_swing | at least 90 % | 102.7 | 103.6 | 105.3 | % | extracted core | met |
+| loop_phase_margin | at least 60 deg | 70.64 | 73.15 | 76.87 | deg | extracted core | met |
+| loop_settling | at most 0.5 us | 0.2983 | 0.3719 | 0.4137 | us | extracted core | met |
+| lo_hold_time | at most 20 ns | 0.44 | 0.566 | 0.876 | ns | extracted core | met |
+| hold_current | at most 0.75 mA | 0.2463 | 0.2914 | 0.3556 | mA | extracted core | met |
+| release_quadrature | at most 1 deg | 0.0342 | 0.0579 | 0.0661 | deg | extracted core | met |
 <!-- end of results table -->
 
 The behavioural model's conversion gain is compared with the transistors' in the same downconvert run (model_gain), and the model's image rejection with an ideal LO is the project's row model_irr_trimmed, which a planted fault in the filter's wiring must break. Run times of every bench are in doc/runs.md.
@@ -113,7 +134,7 @@ The model's image rejection over every code at -40, 27 and 85 C and its in-band 
 
 ## Layout
 
-The clock receiver with its duty loop, the LO generator and both mixer quads (iq_core) are drawn by layout/iq_core.py from the kit's PCells. The eight quad switches are interleaved finger by finger in one common-centroid row with a dummy at each end, and the divider and drivers are drawn as mirrored halves. The filter, its trim arrays and the bias tree are not drawn.
+The clock receivers with their duty loop, the LO generator and both mixer quads (iq_core) are drawn by layout/iq_core.py from the kit's PCells, 207.9 by 96.3 um (20,012 um2) with 1,389 fF of extracted wiring. The eight quad switches are interleaved finger by finger in one common-centroid row with a dummy at each end, and the divider and drivers are drawn as mirrored halves. The two receivers and their sense low-passes are drawn as mirror images about the core's vertical axis, and the halves of each matched pair of the duty loop sit on both sides of it, with the integrating capacitor on the axis. The core passes the kit's DRC with no error and matches its schematic in LVS. The filter, its trim arrays and the bias tree are not drawn.
 
 ![Drawn core](iq_core_layout.png)
 

@@ -181,3 +181,9 @@ Fix: every vertical wire of the loop has a track of its own.
 The first DRC runs of the redrawn core found errors of a blocking layer's spacing (1.4 um), shapes off the 10 nm grid and a rail under 1 um wide.
 
 Fix: the script keeps that spacing, snaps every shape to the grid and draws rails 1 um wide.
+
+## Quadrature error over mismatch from the duty loop's offset
+
+In the clean-clone CI run of commit 6651975, the mismatch bench (30 samples at tt, extracted core) gave up to 1.04 deg of quadrature error at the quad gates, and 0.89 and 0.91 deg in two more samples, where the core without its duty loop had stayed within 0.28 deg. The iceiqdownconverter architecture (section Clock duty correction) gives the core 1 deg. The loop settles the internal clocks to its own offset, and the sense nodes sit at a third of the supply behind resistive dividers of narrow rppd, so an offset there weighs about three times as much as one at full swing would; this cause is inferred from the circuit and was not isolated in a run. Image rejection over mismatch still held at 38.1 dB against 30 dB.
+
+Not fixed yet, and listed in signoff/pending: larger sense resistors and input pair, or sense nodes nearer full swing, would cut the offset.

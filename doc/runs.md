@@ -74,20 +74,35 @@ Gear's gain moves by 0.44 dB over two decades of reltol and has not settled, whi
 
 ## Run times
 
-Wall times of each bench in the clean-clone CI run of commit 4399e0c, on an eight-core machine, from the run folders' file times. signoff runs the corners side by side, so the benches shared the cores.
+Wall times of each bench in the clean-clone CI run of commit 6651975, on an eight-core machine, from the run folders' file times. signoff runs the corners side by side, and .ci/run runs the two configurations side by side, so the benches shared the cores; the load average stood near 20 for most of the run. Three ngspice processes of `make duty-chain`, started at the lowest priority, ran beside it.
 
 | Bench | Runs | Wall time |
 |---|---|---|
-| downconvert | one per corner; the wanted and image transients side by side with the model's chain (block runs for the fit, then the model's two transients), then .noise | 15.5 (fast_hot), 16.5 (tt) and 22.3 min (slow_cold), every corner at once; the model's chain ended 48 to 56 s after the start |
-| startup | one per corner; the two starts as two processes side by side, 3.0 us each | 7.3 to 7.5 min beside the other benches; 2.6 to 2.9 min per corner when run alone with `signoff sim` (13.7 to 14.5 min with both starts in one 6.2 us deck) |
-| mismatch | 30 samples at tt, spread over the cores by signoff | 5.0 min for all 30 |
-| trim | one per corner | 20 to 28 s |
-| stability | one per corner | 29 to 59 s |
-| model_irr | one per corner; trim sweeps, the fit's sweeps and two transients of the model | 28 to 38 s |
-| core_quadrature (iq_core configuration) | one per corner, extracted core | about 18 s |
+| downconvert | one per corner; the wanted and image transients side by side with the model's chain (block runs for the fit, then the model's two transients), then .noise | 31.3 min at each corner, every corner at once; each transient 30.1 to 30.7 min, with 69,442 time points at tt; the model's chain ended 6.5 to 7 min after the start, as its quad fits now run the extracted core with its duty loop |
+| startup | one per corner; the two starts as two processes side by side, 3.0 us each | 14.8 to 15.6 min, started 18.6 min into the sign-off, once the mismatch samples had left room |
+| mismatch | 30 samples at tt, spread over the cores by signoff | 19.5 min for all 30, 1.8 to 5.7 min per sample |
+| trim | one per corner | 44 to 67 s |
+| stability | one per corner | 33 to 60 s |
+| model_irr | one per corner; trim sweeps, the fit's sweeps and two transients of the model | 36 to 44 s |
+| core_quadrature (iq_core configuration) | one per corner at 50 %, and one per corner at each of 45 and 55 %, extracted core | 4.0 to 5.4 min each |
+| core_loop (iq_core configuration) | one per corner, as two runs side by side: each settles from one rail of the control and then takes one tone through the broken loop, one below and one above the crossover | 6.1 to 6.7 min |
+| core_hold (iq_core configuration) | one per corner: lo_hold asserted and released | 4.3 to 4.5 min |
 | ron | one per corner | not run by sign-off, as no row uses it; 1 s alone |
 
-The whole of `.ci/run`, on a clean clone of commit 4399e0c and with an empty HOME, took 1397 s from the tests to the end of both sign-offs (the spec check of signoff/iceiq.toml 1341 s, its two planted circuit faults 22 s, and the whole of signoff/iq_core.toml about 34 s), plus the Python package installation. Its verdicts were SIGNOFF PASS for iceiq and SIGNOFF PASS for iq_core. The run of commit 98e8899 before it, with the same circuits and the wider sweep of the OTAs' cubic terms, took 1209 s.
+The whole of `.ci/run`, on a clean clone of commit 6651975 and with an empty HOME, took 2124 s (35.4 min) from the tests to the end of both sign-offs: the spec check of signoff/iceiq.toml 2082 s and its two planted circuit faults 30 s, and the whole of signoff/iq_core.toml about 12 min beside it (its spec check 679 s). Its verdicts were SIGNOFF PASS for iceiq and SIGNOFF PASS for iq_core. This is over the aim of 30 minutes and is listed in signoff/pending. The startup bench, which started last, ended 3 min after the downconvert bench. The run of commit 4399e0c, before the core had its clock receivers and duty loop, took 1397 s with a 1 ns largest step in the whole-chain transients.
+
+### CI time against its aim of 30 minutes
+
+The CI run above was bound by the CPU. CPU times read from /proc beside the runs of this commit: a whole-chain transient of the downconvert bench takes 17.4 to 17.8 CPU-min (both transients of `make duty-chain` at 45 and 55 %, tt), one 3 us start of the startup bench 10.8 to 11.4 CPU-min (tt, `signoff sim` of that bench), and one core transient of the core's bench or the mismatch bench 1.2 to 1.8 CPU-min (the runs of `make clock-skew` and of the core and mismatch benches at the crossings, sampled every 15 s). Six downconvert transients, six starts, the 30 mismatch samples, the 15 runs of the core's sign-off and the model's quad fits then come to roughly 250 CPU-min, an estimate that leaves out the short AC and DC benches, so the two sign-offs need at least 31 min of the eight cores even when packed without a gap. The three ngspice processes of `make duty-chain` also took about 34 CPU-min during the run above.
+
+Attempts to shorten the run, each on commit 6651975 unless named:
+
+| Attempt | Result |
+|---|---|
+| The two configurations run side by side by .ci/run, so that the core's benches fill the cores that the long transients leave idle | kept; the run above |
+| KLU in place of the default solver in the startup bench, with gear and a 1 ns step | failed: 'timestep too small' at tt at 1 us, where the hold of the start is released, at a node of the filter's rppd network; the start had used 2.1 CPU-min by then |
+| The downconvert bench's options in the startup bench (trap, xmu 0.45, KLU, 0.2 ns) | failed in the same way at the same moment |
+| The startup bench listed second in signoff/iceiq.toml, so that signoff starts it with the downconvert bench instead of after the mismatch samples (in the run above it started 18.6 min in and ended last) | kept; CI_ORDER_RESULT |
 
 The model's records run outside CI. `make record-irr` took 3.0 min for the three corners side by side (2.4 min for tt alone), and `make record-twotone` 1.3 min.
 
@@ -97,7 +112,11 @@ The three sign-off corners put slow transistors with high-RC passives at the low
 
     signoff sim crossings/iceiq.toml BENCH --corner slow_cold,fast_hot_low,slow_lowrc_hot,fast_highrc_cold,sf_cold,fs_cold --samples 0 -j CORES
 
-for the trim, stability, mismatch and startup benches, into build/crossings/BENCH. With `--samples 0` the mismatch bench runs once per corner on the nominal models (filter AC and the core's gate transient, no mismatch draw). The target runs every bench even when one misses a row, and then exits non-zero.
+for the trim, stability, mismatch and startup benches, into build/crossings/BENCH, and then the core's bench from crossings/iq_core.toml with the clock at 45 and 55 % duty:
+
+    signoff sim crossings/iq_core.toml core_quadrature --corner slow_cold,fast_hot_low,slow_lowrc_hot,fast_highrc_cold,sf_cold,fs_cold --samples 0 --at duty=45,55 -j 3
+
+With `--samples 0` the mismatch bench runs once per corner on the nominal models (filter AC and the core's gate transient, no mismatch draw). The target runs every bench even when one misses a row, and then exits non-zero.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -110,21 +129,55 @@ for the trim, stability, mismatch and startup benches, into build/crossings/BENC
 
 fast_highrc_cold is run at 1.08 V because the OTAs have the least headroom and loop gain there (before the third OTA attempt, `--at vdd=1.08,1.32` gave the larger trimmed error and the lower differential margin at 1.08 V). The sf and fs corners use the wcs passives of slow_cold, so they differ from slow_cold in the process alone.
 
-The trim, stability and mismatch figures below come from those three benches run at the crossings on the design as committed (trim and stability on the schematic, mismatch with the extracted core). The startup figures come from an earlier `make crossings` run, before the third OTA attempt and with the core on the schematic without wire loads; startup has not been run at the crossings since.
+The trim and stability figures below come from those two benches run at the crossings on the schematic, with the filter and OTAs as committed; neither bench holds the core. The mismatch figures (LO error and irr_db, nominal) come from the mismatch bench at the crossings on commit 6651975, with the extracted core and its duty loop, run by itself with the command that `make crossings` gives it. The startup figures come from an earlier `make crossings` run, before the third OTA attempt and with the core on the schematic without wire loads and without its clock receivers; startup has not been run at the crossings since.
 
 | Corner | centre_trimmed | centre_untrimmed | centre_held_worst | pm_diff (deg) | pm_cm (deg) | in-place GBW (MHz) | irr_db, nominal | LO error (deg) | settle_us (earlier run) |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_cold | -1.74 % | -18.85 % | 3.91 % | 78.1 | 77.7 | 112 to 156 | 41.46 | 0.078 | 0.292 |
-| fast_hot_low | +2.86 % | +23.85 % | 4.06 % (missed) | 69.7 | 78.6 | 83 to 110 | 41.19 | 0.040 | 0.270 |
-| slow_lowrc_hot | +3.32 % | +24.55 % | 3.63 % | 70.1 | 79.7 | 86 to 113 | 41.12 | 0.042 | 0.288 |
-| fast_highrc_cold | -1.51 % | -18.75 % | 3.92 % | 77.3 | 75.2 | 130 to 179 | 41.36 | 0.044 | 0.255 |
-| sf_cold | -1.73 % | -18.86 % | 3.85 % | 77.5 | 76.2 | 119 to 164 | 41.42 | 0.052 | 0.266 |
-| fs_cold | -1.55 % | -18.77 % | 3.94 % | 78.1 | 76.6 | 122 to 168 | 41.40 | 0.064 | 0.281 |
+| slow_cold | -1.74 % | -18.85 % | 3.91 % | 78.1 | 77.7 | 112 to 156 | 41.48 | +0.027 | 0.292 |
+| fast_hot_low | +2.86 % | +23.85 % | 4.06 % (missed) | 69.7 | 78.6 | 83 to 110 | 41.19 | +0.040 | 0.270 |
+| slow_lowrc_hot | +3.32 % | +24.55 % | 3.63 % | 70.1 | 79.7 | 86 to 113 | 41.07 | +0.117 | 0.288 |
+| fast_highrc_cold | -1.51 % | -18.75 % | 3.92 % | 77.3 | 75.2 | 130 to 179 | 41.37 | -0.011 | 0.255 |
+| sf_cold | -1.73 % | -18.86 % | 3.85 % | 77.5 | 76.2 | 119 to 164 | 41.44 | -0.003 | 0.266 |
+| fs_cold | -1.55 % | -18.77 % | 3.94 % | 78.1 | 76.6 | 122 to 168 | 41.42 | -0.023 | 0.281 |
 
-Every row holds at every crossing except centre_held_worst at fast_hot_low (4.06 %), which is listed in signoff/pending. There the first stage's four stacked devices have only 0.655 V from tail to ground, and every device sits near its saturation voltage. The divider's static latches toggle in quadrature at both skewed processes at -40 C and 1.08 V, with duty errors of at most 0.018 % in either gate pair, and image rejection is set by the filter at every crossing.
+Every row holds at every crossing except centre_held_worst at fast_hot_low (4.06 %), which is listed in signoff/pending. There the first stage's four stacked devices have only 0.655 V from tail to ground, and every device sits near its saturation voltage. The divider's static latches toggle in quadrature at both skewed processes at -40 C and 1.08 V, with duty errors of at most 0.044 % in either gate pair, and image rejection is set by the filter at every crossing.
+
+The core's bench at the crossings, with the clock at 45 and 55 % duty (crossings/iq_core.toml, extracted core, commit 6651975, run with the command above beside other benches of this commit), gave these figures after the duty loop had settled. The quadrature error stays at most 0.43 deg, at slow process, 1.32 V and 85 C with the clock at 55 %, against the core's row of 1 deg, and every other row of the core's bench holds too.
+
+| Corner | Quadrature error at 45 % (deg) | Quadrature error at 55 % (deg) | Core supply (mA) | Receivers and loop (mA) | Clock output swing (%) |
+|---|---|---|---|---|---|
+| slow_cold | 0.069 | 0.155 | 0.298 | 0.111 | 105.3 to 105.4 |
+| fast_hot_low | 0.071 | 0.169 | 0.343 | 0.133 | 102.9 to 103.2 |
+| slow_lowrc_hot | 0.160 | 0.429 | 0.397 | 0.143 to 0.144 | 103.2 to 103.4 |
+| fast_highrc_cold | 0.002 | 0.008 | 0.312 | 0.122 | 104.0 |
+| sf_cold | 0.014 | 0.066 | 0.304 to 0.305 | 0.116 | 104.3 to 104.6 |
+| fs_cold | 0.006 | 0.040 | 0.303 to 0.304 | 0.115 | 104.7 to 104.8 |
+
+The supply currents are printed at each crossing's own supply and temperature; the rows core_current and loop_current judge them only at tt, where their budgets are set.
 
 <!-- duty chain: generated -->
 ## Clock duty on the whole chain
 
-`make duty-chain` writes this section from the downconvert bench at tt with the clock at 45 and 55 % duty. It has not yet run on the core with its duty correction.
+Generated by `python3 -m iceiq.duty_chain` from the run of `signoff sim signoff/iceiq.toml downconvert --corner tt --at duty=45,55 -j 2 --out build/chain/duty` (exit status 0). The clock is complementary from 50 ohm with 0.1 ns edges, and CLK_P is high for the given share of the period at half supply. The LO's errors are those of the wanted run at the quad gates, and the model is fitted on block runs at the same clock.
+
+| Clock duty | Corner | Core | Image rejection (dB) | Gain (dB) | LO quadrature error (deg) | LO duty error, I and Q pairs (%) | Model image rejection (dB) |
+|---|---|---|---|---|---|---|---|
+| 45 % | tt | extracted core | 41.11 | 9.653 | -0.258 | -0.011 and +0.001 | 41.05 |
+| 55 % | tt | extracted core | 41.19 | 9.652 | +0.393 | -0.028 and -0.005 | 39.71 |
+
+Image rejection is at least 35 dB at every duty.
 <!-- end of duty chain -->
+
+The run above was made on commit 6651975 with the extracted core, beside the clean-clone CI run of the same commit, at the lowest priority while that run lasted, and its two transients at each duty ended 52 min after the start. The quadrature error differs between the benches at 55 %: +0.393 deg at the quad gates in the whole chain, +0.633 deg in the model's quad fit of the same run (the core into two loads, window from 1.5 us), and 0.162 deg in the core's sign-off bench at tt (1.5 kohm loads); the model's lower image rejection at 55 % follows from its fit's larger error. The cause of the spread between the benches was not examined.
+
+## Clock skew on the core
+
+`make clock-skew` runs the core's bench with CLK_N 50 ps early and 50 ps late at every sign-off corner, with the clock at 45, 50 and 55 % duty (signoff/iq_core.toml, extracted core, commit 6651975, beside other benches of that commit). The quadrature error at the quad gates, after the duty loop had settled, was at most 0.58 deg (tt, 55 %, CLK_N 50 ps late), against 1 deg for the core's rows, and every row of the bench held in all 18 runs.
+
+| Corner | 50 %, -50 ps | 50 %, +50 ps | 45 %, -50 ps | 45 %, +50 ps | 55 %, -50 ps | 55 %, +50 ps |
+|---|---|---|---|---|---|---|
+| tt | 0.360 | 0.439 | 0.470 | 0.371 | 0.295 | 0.581 |
+| slow_cold | 0.342 | 0.339 | 0.435 | 0.285 | 0.304 | 0.497 |
+| fast_hot | 0.127 | 0.295 | 0.273 | 0.206 | 0.067 | 0.440 |
+
+Quadrature error in degrees; CLK_N is CLK_P's complement delayed by the skew, so a negative skew is CLK_N early. Without the skew the same bench gives 0.027 to 0.162 deg, so a 50 ps skew costs up to about 0.4 deg, where the core without its receivers lost 0.14 deg to CLK_N 50 ps late (datasheet, section Clock). Why the receivers make the core more sensitive to skew was not examined.
