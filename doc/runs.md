@@ -74,7 +74,7 @@ Gear's gain moves by 0.44 dB over two decades of reltol and has not settled, whi
 
 ## Run times
 
-Wall times of each bench in the clean-clone CI run of commit 6651975, on an eight-core machine, from the run folders' file times. signoff runs the corners side by side, and .ci/run runs the two configurations side by side, so the benches shared the cores; the load average stood near 20 for most of the run. Three ngspice processes of `make duty-chain`, started at the lowest priority, ran beside it.
+Wall times of each bench in the clean-clone CI run of commit 6651975, on an eight-core machine, from the run folders' file times. signoff runs the corners side by side, and .ci/run runs the two configurations side by side, so the benches shared the cores; the load average stood near 20 for most of the run. The four transients of `make duty-chain`, started at the lowest priority, ran beside it.
 
 | Bench | Runs | Wall time |
 |---|---|---|
@@ -93,7 +93,9 @@ The whole of `.ci/run`, on a clean clone of commit 6651975 and with an empty HOM
 
 ### CI time against its aim of 30 minutes
 
-The CI run above was bound by the CPU. CPU times read from /proc beside the runs of this commit: a whole-chain transient of the downconvert bench takes 17.4 to 17.8 CPU-min (both transients of `make duty-chain` at 45 and 55 %, tt), one 3 us start of the startup bench 10.8 to 11.4 CPU-min (tt, `signoff sim` of that bench), and one core transient of the core's bench or the mismatch bench 1.2 to 1.8 CPU-min (the runs of `make clock-skew` and of the core and mismatch benches at the crossings, sampled every 15 s). Six downconvert transients, six starts, the 30 mismatch samples, the 15 runs of the core's sign-off and the model's quad fits then come to roughly 250 CPU-min, an estimate that leaves out the short AC and DC benches, so the two sign-offs need at least 31 min of the eight cores even when packed without a gap. The three ngspice processes of `make duty-chain` also took about 34 CPU-min during the run above.
+The CI run above was bound by the CPU. CPU times read from /proc beside the runs of this commit: a whole-chain transient of the downconvert bench takes 17.4 to 17.8 CPU-min (both transients of `make duty-chain` at 45 and 55 %, tt), one 3 us start of the startup bench 10.8 to 11.4 CPU-min (tt, `signoff sim` of that bench), and one core transient of the core's bench or the mismatch bench 1.2 to 1.8 CPU-min (the runs of `make clock-skew` and of the core and mismatch benches at the crossings, sampled every 15 s). Six downconvert transients, six starts, the 30 mismatch samples, the 15 runs of the core's sign-off and the model's quad fits then come to roughly 250 CPU-min, an estimate that leaves out the short AC and DC benches, so the two sign-offs need at least 31 min of the eight cores even when packed without a gap. The four transients of `make duty-chain` also took about 34 CPU-min during the run above.
+
+A second clean-clone run, of commit f22712c (the last attempt below), had nothing else on the machine and took 1965 s (32.8 min), with SIGNOFF PASS for both configurations and the same figures as the run above in every row of the table of results: the downconvert bench took 28.7 to 29.7 min, the mismatch samples 18.7 min, and the startup bench 13.1 to 13.8 min, ending 2.5 min after the downconvert bench. By the estimate above, 30 minutes is out of reach with the present benches, whatever the order: it would take less simulation, such as shorter whole-chain transients, or a core extracted without its coupling capacitance, which would judge the rows on less than the drawn core. Neither has been tried. The CI time stays listed in signoff/pending.
 
 Attempts to shorten the run, each on commit 6651975 unless named:
 
@@ -102,7 +104,7 @@ Attempts to shorten the run, each on commit 6651975 unless named:
 | The two configurations run side by side by .ci/run, so that the core's benches fill the cores that the long transients leave idle | kept; the run above |
 | KLU in place of the default solver in the startup bench, with gear and a 1 ns step | failed: 'timestep too small' at tt at 1 us, where the hold of the start is released, at a node of the filter's rppd network; the start had used 2.1 CPU-min by then |
 | The downconvert bench's options in the startup bench (trap, xmu 0.45, KLU, 0.2 ns) | failed in the same way at the same moment |
-| The startup bench listed second in signoff/iceiq.toml, so that signoff starts it with the downconvert bench instead of after the mismatch samples (in the run above it started 18.6 min in and ended last) | kept; CI_ORDER_RESULT |
+| The startup bench listed second in signoff/iceiq.toml, so that signoff would start it with the downconvert bench instead of after the mismatch samples (in the run above it started 18.6 min in and ended last) | no effect, and taken back: in the clean-clone run of commit f22712c, which made this change alone, the startup bench again started 18.4 min in, after the mismatch samples, and ended last. In both runs signoff started the benches in the order of the rows of the locked limits, whatever their order in the configuration |
 
 The model's records run outside CI. `make record-irr` took 3.0 min for the three corners side by side (2.4 min for tt alone), and `make record-twotone` 1.3 min.
 
