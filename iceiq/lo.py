@@ -103,6 +103,19 @@ def differential_quadrature(time, lo_i, lo_ib, lo_q, lo_qb, start, stop, frequen
             duty_error(time, pair_q, 0.0, start, stop, frequency))
 
 
+
+def settled_quadrature(time, lo_i, lo_ib, lo_q, lo_qb, start, stop, tolerance_deg, frequency=LO_HZ):
+    """differential_quadrature over [start, stop], once the quadrature errors of the window's
+    two halves agree within tolerance_deg; a duty loop still moving fails."""
+    middle = (start + stop) / 2
+    gates = (lo_i, lo_ib, lo_q, lo_qb)
+    first = differential_quadrature(time, *gates, start, middle, frequency)[0]
+    second = differential_quadrature(time, *gates, middle, stop, frequency)[0]
+    if abs(second - first) > tolerance_deg:
+        raise MeasurementError(f"LO quadrature error moved from {first:+.3f} to {second:+.3f} deg "
+                               "across the window: the duty loop has not settled")
+    return differential_quadrature(time, *gates, start, stop, frequency)
+
 def cycle_duties(time, value, threshold, start, stop):
     """Each whole cycle inside the window, rise to next rise, as its end time and its high time
     in percent of its own period."""

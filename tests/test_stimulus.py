@@ -9,7 +9,7 @@ from iceiq import CLOCK_HZ, LO_HZ, MeasurementError
 from iceiq.bench import blocks
 from iceiq.bench.stimulus import (CLOCK_EDGE_S, chosen_clock, clock_duty, clock_skew,
                                   running_clock)
-from iceiq.lo import crossings
+from iceiq.lo import crossings, settled_quadrature
 
 VDD = 1.2
 PERIOD = 1 / CLOCK_HZ
@@ -148,7 +148,7 @@ def gates(time, drift_deg):
 def test_settled_lo_gives_the_window_errors():
     time = np.arange(0, blocks.QUAD_WINDOW_S, 1e-11)
     waves = gates(time, 0.0)
-    error, duty_i, duty_q = blocks.settled_lo(time, waves, time[0], time[-1])
+    error, duty_i, duty_q = settled_quadrature(time, *waves, time[0], time[-1], blocks.SETTLED_DEG)
     assert error == pytest.approx(0.0, abs=0.02)
     assert abs(duty_i) < 0.05 and abs(duty_q) < 0.05
 
@@ -157,7 +157,7 @@ def test_settled_lo_gives_the_window_errors():
 def test_settled_lo_fails_while_the_error_moves(drift_deg):
     time = np.arange(0, blocks.QUAD_WINDOW_S, 1e-11)
     with pytest.raises(MeasurementError, match="not settled"):
-        blocks.settled_lo(time, gates(time, drift_deg), time[0], time[-1])
+        settled_quadrature(time, *gates(time, drift_deg), time[0], time[-1], blocks.SETTLED_DEG)
 
 
 # one stimulus for every bench

@@ -7,7 +7,7 @@ import numpy as np
 
 from .. import LO_HZ, LOW_IF_HZ, WANTED_HZ, MeasurementError
 from .. import fit
-from ..lo import differential_quadrature
+from ..lo import settled_quadrature
 from ..spectrum import tone_amplitude
 from ..table import read_table
 from .filter_ac import control, negative_frequency, netlist, set_code
@@ -101,19 +101,8 @@ def quad_run(run, load_ohms, label, header):
     source = tone_amplitude(time, (wave["source_n"] - wave["source_p"]) / 2, WANTED_HZ, start, stop)
     currents = [tone_amplitude(time, (wave[p] - wave[n]) / 2, LOW_IF_HZ, start, stop) / pin
                 for p, n in (("ip", "in"), ("qp", "qn"))]
-    lo = settled_lo(time, [wave[gate] for gate in GATES], start, stop)
+    lo = settled_quadrature(time, *(wave[gate] for gate in GATES), start, stop, SETTLED_DEG, LO_HZ)
     return dict(currents=currents, input_ohms=pin / source, lo=lo)
-
-
-def settled_lo(time, gates, start, stop):
-    """Quadrature and duty errors over the window, once both its halves agree on the error."""
-    middle = (start + stop) / 2
-    first = differential_quadrature(time, *gates, start, middle, LO_HZ)[0]
-    second = differential_quadrature(time, *gates, middle, stop, LO_HZ)[0]
-    if abs(second - first) > SETTLED_DEG:
-        raise MeasurementError(f"LO quadrature error moved from {first:+.3f} to {second:+.3f} deg "
-                               "across the fit window: the duty loop has not settled")
-    return differential_quadrature(time, *gates, start, stop, LO_HZ)
 
 
 def quad_fit(run, code, header=None):

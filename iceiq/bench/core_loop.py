@@ -15,12 +15,12 @@ from ..lo import cycle_duties
 from ..loop import injected_loop_gain, series_injection, settling_time, unity_margin
 from ..ngspice import ROOT, Run
 from .core_deck import CLOCK_PERIOD, clock_from, core_deck, read_core
+from .loop_supply import MOS_MODELS, size, subcircuit
 from .stimulus import NOMINAL_DUTY_PCT
 
 CONTROL = "duty_ctl"
 DRIVEN = "duty_ctl_x"
 LIMITS_CELL = ROOT / "cells" / "duty_limits.spice"
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # settling from the rails, then one injected tone a start
 # One tone a run, because the loop's own distortion of one tone landed on the other tones of
@@ -38,11 +38,7 @@ NETS = ("ckp", "ckn", CONTROL, DRIVEN)
 
 def device_size(fields):
     """Width and length of a MOS line, in um."""
-    sizes = dict(field.split("=", 1) for field in fields if "=" in field)
-    try:
-        return (float(sizes["w"].rstrip("u")), float(sizes["l"].rstrip("u")))
-    except (KeyError, ValueError):
-        raise MeasurementError(f"{fields[0]}: no w and l in um") from None
+    return size(fields, "w"), size(fields, "l")
 
 
 def control_inputs(cell_text):
@@ -71,24 +67,12 @@ def same_gates(found, expected):
         abs(found[length] - expected[length]) <= 0.01 * expected[length] for length in expected)
 
 
-def core_body(text):
-    """Start and end line indices of the iq_core subcircuit."""
-    lines = text.splitlines()
-    starts = [n for n, line in enumerate(lines) if re.match(r"\.subckt\s+iq_core\s", line, re.I)]
-    if len(starts) != 1:
-        raise MeasurementError(f"netlist holds {len(starts)} subcircuits iq_core, not one")
-    ends = [n for n in range(starts[0] + 1, len(lines)) if re.match(r"\.ends\b", lines[n], re.I)]
-    if not ends:
-        raise MeasurementError("subcircuit iq_core has no .ends")
-    return lines, starts[0], ends[0]
-
-
 def break_loop(text, expected_gates):
     """The netlist with the voltage-to-current side of duty_ctl moved to a net of its own.
 
     In the schematic that side is the instance of duty_limits; in Magic's flat extraction it is
     the devices whose gate is duty_ctl, which must be exactly as many as the cell has."""
-    lines, start, end = core_body(text)
+    _, start, end, lines = subcircuit(text, "iq_core")
     if re.search(rf"\b{DRIVEN}\b", text):
         raise MeasurementError(f"netlist already has a net {DRIVEN}")
     body = range(start + 1, end)

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from .. import MeasurementError
-from ..lo import differential_quadrature, transition_times, window_mean
+from ..lo import settled_quadrature, transition_times, window_mean
 from ..ngspice import Run
 from .core_deck import GATES, LO_PERIOD, SETTLED_S, core_deck, read_core
 from .loop_supply import core_text, split_supply
@@ -35,19 +35,10 @@ def loop_supply_run(run):
     return dataclasses.replace(run, netlist=path)
 
 
-def window_errors(wave, start, stop):
-    return differential_quadrature(wave["time"], *(wave[gate] for gate in GATES), start, stop)
-
-
 def settled_errors(wave):
     """Quadrature and duty errors over the window, after checking that both halves agree."""
-    middle = SETTLED_S + WINDOW_S / 2
-    early = window_errors(wave, SETTLED_S, middle)[0]
-    late = window_errors(wave, middle, STOP_S)[0]
-    if abs(early - late) > SETTLED_DEG:
-        raise MeasurementError(f"quadrature error moves from {early:+.3f} to {late:+.3f} deg "
-                               "inside the window: the duty loop has not settled")
-    return window_errors(wave, SETTLED_S, STOP_S)
+    return settled_quadrature(wave["time"], *(wave[gate] for gate in GATES), SETTLED_S, STOP_S,
+                              SETTLED_DEG)
 
 
 def gate_errors(run):
