@@ -187,3 +187,9 @@ Fix: the script keeps that spacing, snaps every shape to the grid and draws rail
 In the clean-clone CI run of commit 6651975, the mismatch bench (30 samples at tt, extracted core) gave up to 1.04 deg of quadrature error at the quad gates, and 0.89 and 0.91 deg in two more samples, where the core without its duty loop had stayed within 0.28 deg. The iceiqdownconverter architecture (section Clock duty correction) gives the core 1 deg. The loop settles the internal clocks to its own offset, and the sense nodes sit at a third of the supply behind resistive dividers of narrow rppd, so an offset there weighs about three times as much as one at full swing would; this cause is inferred from the circuit and was not isolated in a run. Image rejection over mismatch still held at 38.1 dB against 30 dB.
 
 Not fixed yet, and listed in signoff/pending: larger sense resistors and input pair, or sense nodes nearer full swing, would cut the offset.
+
+## Faster solver settings in the startup bench stopped at the hold release
+
+To shorten CI, the startup bench was run at tt on commit 6651975 first with KLU in place of the default solver (gear, 1 ns step), then with the downconvert bench's options (trap, xmu 0.45, KLU, 0.2 ns step). Both stopped with 'timestep too small' at 1 us, where the start's hold is released, at a node of the filter's rppd network, while the default solver ran through. Why KLU fails there was not found.
+
+Fix: none taken; the startup bench keeps gear with the default solver and a 1 ns step (Recorded runs, Run times).

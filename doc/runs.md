@@ -93,9 +93,9 @@ The whole of `.ci/run`, on a clean clone of commit 6651975 and with an empty HOM
 
 ### CI time against its aim of 30 minutes
 
-The CI run above was bound by the CPU. CPU times read from /proc beside the runs of this commit: a whole-chain transient of the downconvert bench takes 17.4 to 17.8 CPU-min (both transients of `make duty-chain` at 45 and 55 %, tt), one 3 us start of the startup bench 10.8 to 11.4 CPU-min (tt, `signoff sim` of that bench), and one core transient of the core's bench or the mismatch bench 1.2 to 1.8 CPU-min (the runs of `make clock-skew` and of the core and mismatch benches at the crossings, sampled every 15 s). Six downconvert transients, six starts, the 30 mismatch samples, the 15 runs of the core's sign-off and the model's quad fits then come to roughly 250 CPU-min, an estimate that leaves out the short AC and DC benches, so the two sign-offs need at least 31 min of the eight cores even when packed without a gap. The four transients of `make duty-chain` also took about 34 CPU-min during the run above.
+The CI run above was bound by the CPU. CPU times read from /proc beside the runs of this commit: a whole-chain transient of the downconvert bench takes 17.4 to 17.8 CPU-min (both transients of `make duty-chain` at 45 and 55 %, tt), one 3 us start of the startup bench 10.8 to 11.4 CPU-min (tt, `signoff sim` of that bench), and one core transient of the core's bench or the mismatch bench 1.2 to 1.8 CPU-min (the runs of `make clock-skew` and of the core and mismatch benches at the crossings, sampled every 15 s). Six downconvert transients, six starts, the 30 mismatch samples, the 15 runs of the core's sign-off and the model's quad fits then come to roughly 250 CPU-min by this estimate, which leaves out the short AC and DC benches; the run of commit 95bed24 below, which ended in 29.5 min, shows that the estimate is too high or that the machine ran faster then. The four transients of `make duty-chain` also took about 34 CPU-min during the run above.
 
-A second clean-clone run, of commit f22712c (the last attempt below), had nothing else on the machine and took 1965 s (32.8 min), with SIGNOFF PASS for both configurations and the same figures as the run above in every row of the table of results: the downconvert bench took 28.7 to 29.7 min, the mismatch samples 18.7 min, and the startup bench 13.1 to 13.8 min, ending 2.5 min after the downconvert bench. A third, of commit 48f5fba, which takes that last attempt back and changes nothing else that CI runs, took 1926 s (32.1 min) with SIGNOFF PASS for both configurations. By the estimate above, 30 minutes is out of reach with the present benches, whatever the order: it would take less simulation, such as shorter whole-chain transients, or a core extracted without its coupling capacitance, which would judge the rows on less than the drawn core. Neither has been tried. The CI time stays listed in signoff/pending.
+A second clean-clone run, of commit f22712c (the last attempt below), had nothing else on the machine and took 1965 s (32.8 min), with SIGNOFF PASS for both configurations and the same figures as the run above in every row of the table of results: the downconvert bench took 28.7 to 29.7 min, the mismatch samples 18.7 min, and the startup bench 13.1 to 13.8 min, ending 2.5 min after the downconvert bench. A third, of commit 48f5fba, which takes that last attempt back and changes nothing else that CI runs, took 1926 s (32.1 min) with SIGNOFF PASS for both configurations. A fourth, of commit 95bed24, which only shares two pieces of measurement code between benches (the core's bench and the loop-gain bench gave the same figures at tt before and after it), took 1768 s (29.5 min) with SIGNOFF PASS for both configurations and the same figures in every row of the table of results; its downconvert bench took 25.2 to 26.5 min and its startup bench started 16.1 min in. The same benches thus take 29.5 to 32.8 min on this machine with nothing else on it, and the aim of 30 minutes is met in one run of three. A margin would take less simulation, such as shorter whole-chain transients, or a core extracted without its coupling capacitance, which would judge the rows on less than the drawn core; neither has been tried. The CI time stays listed in signoff/pending.
 
 Attempts to shorten the run, each on commit 6651975 unless named:
 
