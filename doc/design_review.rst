@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by hand calculation and reading only. Each finding below was worked as a concrete failing case at the worst corner, and the plan was changed before any circuit was drawn. A second reading of the plan later added case S1, a review of the first working circuit added cases F1 to F5, and the behavioural model and its fits added cases M1 to M5. A review of the drawn core, the model and the datasheet added cases G1 to G4, and a review of the planned clock duty correction added cases C4, C5 and C7. That review's other cases concern the centre calibration, which is not built yet. The last column names the test or run of this project that covers each finding.
+The plan was reviewed before design work began, by hand calculation and reading only. Each finding below was worked as a concrete failing case at the worst corner, and the plan was changed before any circuit was drawn. A second reading of the plan later added case S1, a review of the first working circuit added cases F1 to F5, and the behavioural model and its fits added cases M1 to M5. A review of the drawn core, the model and the datasheet added cases G1 to G4, later runs of the core biased from the bias tree added case G5, and a review of the planned clock duty correction added cases C4, C5 and C7. That review's other cases concern the centre calibration, which is not built yet. The last column names the test or run of this project that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,11 @@ The plan was reviewed before design work began, by hand calculation and reading 
      - minor
      - The pin description is corrected, and the operating conditions state the clock's duty range (45 to 55 %), skew, source impedance and edges.
      - Datasheet, sections Pins, Operating conditions and Clock.
+   * - G5
+     - The datasheet's quadrature bounds at 45 and 55 % duty and with skew held only for the core bench's ideal 10 uA bias; the bias tree's lower current gives more error.
+     - minor
+     - The datasheet names that bias.
+     - Datasheet, Clock.
    * - G3
      - ``iceiq.bench.blocks`` and ``iceiq.bench.downconvert`` imported each other, the stimulus one way and the model fit the other, and the startup and core benches kept their own clocks.
      - minor

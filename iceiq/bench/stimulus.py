@@ -137,8 +137,8 @@ def code_sources(code, vdd):
 
 
 def core_surroundings():
-    """What the rest of the chip gives iq_core: the bias tree's 10 uA sink, lo_hold low, and
-    the logic's clock input with its wire."""
+    """What the rest of the chip gives iq_core: an ideal 10 uA sink in place of the bias tree's
+    output, lo_hold low, and the logic's clock input with its wire."""
     return ("iib ibias 0 dc 10u\nrib ibias 0 1meg\n"
             "vhold lo_hold 0 0\n"
             "xwclk clkout 0 cparasitic c=50f")

@@ -19,7 +19,7 @@ LO_Q leads LO_I by a quarter of the LO period, so an IF above the LO comes out a
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| CLK_P, CLK_N | input | 143 MHz complementary full-swing clock. The divider's two latches are transparent on opposite phases, so the duty of the differential clock sets the LO's quadrature, and a clock receiver in the core corrects it. A skew of up to 50 ps between the pins costs at most 0.58 deg of quadrature. |
+| CLK_P, CLK_N | input | 143 MHz complementary full-swing clock. The divider's two latches are transparent on opposite phases, so the duty of the differential clock sets the LO's quadrature, and a clock receiver in the core corrects it. A skew between the pins is not corrected by the duty loop (section Clock). |
 | IF_P, IF_N | input | IF input, AC-coupled. Each pin is biased inside at a quarter of VDD through 4 kohm, so a coupling capacitor of up to 100 pF settles within the start-up time. |
 | IREF | input | 20 uA sunk into a diode-connected NMOS |
 | TRIM2, TRIM1, TRIM0 | input | static CMOS trim code, 011 by default |
@@ -42,13 +42,13 @@ LO_Q leads LO_I by a quarter of the LO period, so an IF above the LO comes out a
 | IREF | | 20 | | uA |
 | Output load (sampling switch and hold capacitor per output) | | 1 | | pF |
 
-The results are judged at three corners: tt (typical process and passives, 1.2 V, 27 C), slow_cold (ss, high-RC passives, 1.08 V, -40 C) and fast_hot (ff, low-RC passives, 1.32 V, 85 C). The clock's duty and edges are those that the benches apply, with CLK_N the exact complement of CLK_P unless a skew is set. Duty from 45 to 55 % was run at every corner and at the crossings, and a skew of 50 ps either way at every corner (core on the extraction); only edges of 0.1 ns were run.
+The results are judged at three corners: tt (typical process and passives, 1.2 V, 27 C), slow_cold (ss, high-RC passives, 1.08 V, -40 C) and fast_hot (ff, low-RC passives, 1.32 V, 85 C). The clock's duty and edges are those that the benches apply, with CLK_N the exact complement of CLK_P unless a skew is set. Duty from 45 to 55 % was run at every corner and at the crossings, and a skew of 50 ps either way at every corner, on the extracted core with its ibias sunk by an ideal 10 uA source in place of the bias tree; the whole circuit, with the bias tree, was run at 45 and 55 % at tt only (section Clock). Only edges of 0.1 ns were run.
 
 ## Clock
 
 The LO's quadrature rests on the crossing points of CLK_P and CLK_N lying half a clock period apart, because the divider's two latches are transparent on opposite phases, so a duty error of the differential clock moves one latch against the other. On the extracted core without duty correction, a complementary clock of 52/48 % gave 3.6 deg of quadrature error at tt (core_quadrature bench with the clock changed), about 1.8 deg per percent of duty, and the whole chain at 51/49 % gave 35.25 dB of image rejection against 41.37 dB at 50 % (downconvert bench at tt). A skew moves both latches alike, and CLK_N late by 20 and 50 ps gave only 0.08 and 0.14 deg in the same core bench.
 
-The core therefore places a clock receiver on each pin, ahead of the divider. Each receiver has an adjustable inverter, whose PMOS and NMOS current limits set its rising and falling delays, followed by three plain inverters that give the divider edges near 35 ps. The duty of the two internal clocks is sensed where they drive the divider, by two equal two-section RC low-passes, so the receivers' own asymmetry is corrected too. A folded integrator turns the difference of the low-passes into a control voltage, and a voltage-to-current stage with mirrors sets the four current limits from it, in opposite senses in the two receivers, so the internal clocks stay complementary and settle at 50 %. A skew between the pins changes the duty of neither internal clock, so the loop leaves it to the divider: with CLK_N 50 ps early or late the quadrature error stays at most 0.58 deg at every corner and at 45, 50 and 55 % duty, about 0.4 deg more than without the skew.
+The core therefore places a clock receiver on each pin, ahead of the divider. Each receiver has an adjustable inverter, whose PMOS and NMOS current limits set its rising and falling delays, followed by three plain inverters that give the divider edges near 35 ps. The duty of the two internal clocks is sensed where they drive the divider, by two equal two-section RC low-passes, so the receivers' own asymmetry is corrected too. A folded integrator turns the difference of the low-passes into a control voltage, and a voltage-to-current stage with mirrors sets the four current limits from it, in opposite senses in the two receivers, so the internal clocks stay complementary and settle at 50 %. A skew between the pins changes the duty of neither internal clock, so the loop leaves it to the divider. With CLK_N 50 ps early or late, the core's bench, which sinks the core's ibias with an ideal 10 uA source, gives 0.07 to 0.58 deg of quadrature error at every corner and at 45, 50 and 55 % duty, about 0.4 deg more than without the skew. With the core biased from the bias tree, as in iq_downconverter, the error is larger, and the bound of 0.58 deg fails at 45 and 55 % duty.
 
 | Figure | Value | Rows of the core |
 |---|---|---|
@@ -60,7 +60,7 @@ The core therefore places a clock receiver on each pin, ahead of the divider. Ea
 | Quadrature error with CLK_N 50 ps early or late, clock at 45, 50 and 55 % | 0.07 to 0.58 deg | none; `make clock-skew` (Recorded runs, Clock skew on the core) |
 | Image rejection of the whole circuit at tt, clock at 45 and 55 % | 41.11 and 41.19 dB | none; `make duty-chain` (Recorded runs, Clock duty on the whole chain) |
 
-The figures of the rows are the extremes over the three corners of the core's sign-off (core_quadrature, core_loop and core_hold benches on the extracted core), in the run named under Results; the last two come from the make targets named, on the extracted core of the same commit. The quadrature error is taken once the loop has settled, and the clock's duty is the share of the period for which CLK_P is above half supply, with CLK_N its exact complement. Over mismatch the loop's own offset counts: in the mismatch bench of the same run (30 samples at tt, 50 % clock, extracted core), the quadrature error at the quad gates reaches 1.04 deg in one sample and 0.89 to 0.91 deg in two more, against at most 0.28 deg before the core had its duty loop (CI run of commit 4399e0c), and the image rejection of the whole circuit falls to 38.1 dB in the worst sample. The core's budget in the iceiqdownconverter architecture (section Clock duty correction) is 1 deg, so this is listed as open in signoff/pending.
+The figures of the rows are the extremes over the three corners of the core's sign-off (core_quadrature, core_loop and core_hold benches on the extracted core), in the run named under Results; the last two come from the make targets named, on the extracted core of the same commit. The quadrature figures at 45 and 55 % duty and with skew hold for the core's bench, which sinks the core's ibias with an ideal 10 uA source. The bias tree gives the core less current at slow_cold and tt, and the loop then leaves a larger residue, as the whole circuit's -0.258 and +0.393 deg at 45 and 55 % (tt, Recorded runs, Clock duty on the whole chain) show. The quadrature error is taken once the loop has settled, and the clock's duty is the share of the period for which CLK_P is above half supply, with CLK_N its exact complement. Over mismatch the loop's own offset counts: in the mismatch bench of the same run (30 samples at tt, 50 % clock, extracted core), the quadrature error at the quad gates reaches 1.04 deg in one sample and 0.89 to 0.91 deg in two more, against at most 0.28 deg before the core had its duty loop (CI run of commit 4399e0c), and the image rejection of the whole circuit falls to 38.1 dB in the worst sample. The core's budget in the iceiqdownconverter architecture (section Clock duty correction) is 1 deg, so this is listed as open in signoff/pending.
 
 ## Results
 
