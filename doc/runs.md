@@ -97,6 +97,8 @@ The CI run above was bound by the CPU. CPU times read from /proc beside the runs
 
 A second clean-clone run, of commit f22712c (the last attempt below), had nothing else on the machine and took 1965 s (32.8 min), with SIGNOFF PASS for both configurations and the same figures as the run above in every row of the table of results: the downconvert bench took 28.7 to 29.7 min, the mismatch samples 18.7 min, and the startup bench 13.1 to 13.8 min, ending 2.5 min after the downconvert bench. A third, of commit 48f5fba, which takes that last attempt back and changes nothing else that CI runs, took 1926 s (32.1 min) with SIGNOFF PASS for both configurations. A fourth, of commit 95bed24, which only shares two pieces of measurement code between benches (the core's bench and the loop-gain bench gave the same figures at tt before and after it), took 1768 s (29.5 min) with SIGNOFF PASS for both configurations and the same figures in every row of the table of results; its downconvert bench took 25.2 to 26.5 min and its startup bench started 16.1 min in. The same benches thus take 29.5 to 32.8 min on this machine with nothing else on it, and the aim of 30 minutes is met in one run of three. A margin would take less simulation, such as shorter whole-chain transients, or a core extracted without its coupling capacitance, which would judge the rows on less than the drawn core; neither has been tried. The CI time stays listed in signoff/pending.
 
+A fifth clean-clone run, of commit 376d3d2, which changes only documents and a docstring after 95bed24, had nothing else on the machine and an empty HOME. It took 4434 s (73.9 min), with SIGNOFF PASS for both configurations (lock not compared, as the clone had no shared lock beside it; `signoff lock` passed in the working tree) and the same figures in every row of the table of results. `/usr/bin/time` around .ci/run counted 33,950 s of user and 138 s of system time, 568 CPU-min, against the budget of at most 150 CPU-min with the calibration included (iceiqdownconverter architecture, Benches and rows, Run cost). The machine ran the same simulations about 2.5 times slower than in the runs above: its downconvert bench took 65.4 to 67.0 min, against 25.2 to 26.5 min for commit 95bed24, and each ngspice process had 62 to 72 % of a core while the load average stood at 11 to 25 on eight cores. Each bench's share of the CPU time was not measured in this run.
+
 Attempts to shorten the run, each on commit 6651975 unless named:
 
 | Attempt | Result |
