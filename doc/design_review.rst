@@ -122,11 +122,6 @@ The plan was reviewed before design work began, by hand calculation and reading 
      - minor
      - The pin description is corrected, and the operating conditions state the clock's duty range (45 to 55 %), skew, source impedance and edges.
      - Datasheet, sections Pins, Operating conditions and Clock.
-   * - G5
-     - The datasheet's quadrature bounds at 45 and 55 % duty and with skew held only for the core bench's ideal 10 uA bias; the bias tree's lower current gives more error.
-     - minor
-     - The datasheet names that bias.
-     - Datasheet, Clock.
    * - G3
      - ``iceiq.bench.blocks`` and ``iceiq.bench.downconvert`` imported each other, the stimulus one way and the model fit the other, and the startup and core benches kept their own clocks.
      - minor
@@ -137,6 +132,11 @@ The plan was reviewed before design work began, by hand calculation and reading 
      - minor
      - The core bench loads each quad output with 1.5 kohm, as the filter does at code 011.
      - core_quadrature bench, rows quadrature_error and quadrature_error_duty.
+   * - G5
+     - The datasheet's quadrature bounds at 45 and 55 % duty and with skew held only for the core bench's ideal 10 uA bias; the bias tree's lower current gives more error.
+     - minor
+     - The datasheet names that bias.
+     - Datasheet, Clock.
    * - C4
      - A duty loop that settles in 3 us would make every core and mismatch transient about ten times longer (about 110 CPU-minutes more) and CI 35 to 40 min.
      - serious (schedule)
